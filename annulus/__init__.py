@@ -1,0 +1,3 @@
+"""annulus: SG13G2 layout primitives and the flash5 blocks built from them."""
+
+__version__ = "0.1.0"

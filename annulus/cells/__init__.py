@@ -1,0 +1,20 @@
+"""flash5 cells"""
+
+from pathlib import Path
+
+from ..layout import new_layout
+from . import preamp
+
+CELLS = {preamp.NAME: preamp.draw}
+
+
+def write(name, folder):
+    if name not in CELLS:
+        raise KeyError(f"no cell {name!r}; the cells are {', '.join(sorted(CELLS))}")
+    layout = new_layout()
+    CELLS[name](layout)
+    path = Path(folder) / f"{name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    print(f"cells: writing {path}")
+    layout.write(str(path))
+    return path

@@ -1,0 +1,52 @@
+"""annulus command line"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from .layout import ParameterError
+
+
+class UsageError(Exception):
+    """Bad input, reported in one line."""
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
+def prim_hbt_pair(args):
+    from .prims.hbt_pair import write
+
+    write(Path(args.output), nx=args.nx, ring=args.ring)
+
+
+def build_parser():
+    parser = Parser(prog="annulus", description="SG13G2 layout primitives and the flash5 blocks")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    prim = commands.add_parser("prim", help="draw a composite primitive")
+    prims = prim.add_subparsers(dest="primitive", required=True, parser_class=Parser)
+
+    pair = prims.add_parser("hbt-pair", help="npn13G2 pair in a guard ring, with its netlist")
+    pair.add_argument("--nx", type=int, default=1, help="emitters per device, 1 to 10")
+    pair.add_argument("--ring", default="ptap", help="guard ring kind: ptap")
+    pair.add_argument("-o", "--output", default="build/hbtpair.gds", help="GDS file; the netlist goes beside it")
+    pair.set_defaults(run=prim_hbt_pair)
+    return parser
+
+
+def main(argv=None):
+    try:
+        args = build_parser().parse_args(argv)
+        args.run(args)
+    except (UsageError, ParameterError, OSError) as error:
+        text = str(error) if not isinstance(error, OSError) else f"{error.strerror}: {error.filename}"
+        print(f"annulus: error: {text}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

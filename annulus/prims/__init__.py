@@ -1,0 +1,33 @@
+"""Layout primitives"""
+
+import importlib
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    module: str
+    function: str
+    pcell: str
+
+    def load(self):
+        return importlib.import_module(f"annulus.prims.{self.module}")
+
+    def draw(self, layout, **params):
+        return getattr(self.load(), self.function)(layout, **params)
+
+    def pcell_params(self, **params):
+        return self.load().pcell_params(**params)
+
+    def grid(self):
+        return self.load().XOR_GRID
+
+
+# Device primitives compared with the SG13_dev PCells
+DEVICES = {
+    "npn": Device("npn", "npn", "npn", "npn13G2"),
+    "nmos": Device("nmos", "mos", "nmos", "nmos"),
+    "rppd": Device("rppd", "rppd", "rppd", "rppd"),
+    "ptap": Device("ptap", "tap", "ptap", "ptap1"),
+}
