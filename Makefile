@@ -7,13 +7,13 @@ PY := $(VENV)/bin/python
 ANNULUS := $(VENV)/bin/annulus
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # Netlist the top schematic as a subcircuit; keep undo in memory so that parallel runs do not collide
-XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH {:$(CURDIR)/xschem}; set_paths'
 CONFIGS := prims flash5
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup layouts netlists build xor test tests signoff signoffs pending flash5 check clean
+.PHONY: all setup layouts netlists build xor test tests signoff signoffs pending flash5 check clean study study-nine study-crossings study-halved study-shares
 
 all: build
 
@@ -36,6 +36,8 @@ netlists: setup
 	@echo "build: schematic netlists"
 	mkdir -p build/netlist
 	$(XSCHEM) -o build/netlist -N flash5_preamp.spice xschem/flash5_preamp.sch
+	$(XSCHEM) -o build/netlist -N flash5_slice.spice xschem/flash5_slice.sch
+	$(XSCHEM) -o build/netlist -N flash5_trimreg.spice xschem/flash5_trimreg.sch
 
 build: layouts netlists
 
@@ -81,3 +83,46 @@ check: setup
 
 clean:
 	rm -rf build
+
+# Slice study on the schematic, outside CI
+STUDY := build/study
+CORNERS := tt ss ff
+
+study: study-nine study-crossings study-halved study-shares
+
+study-nine: netlists
+	@echo "study: decision and offset at the nine points"
+	mkdir -p $(STUDY)
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/flash5.toml decision --schematic --corner $$corner --at temp=-40,27,125; \
+	  signoff sim signoff/flash5.toml offset --schematic --corner $$corner --at temp=-40,27,125; \
+	done | tee $(STUDY)/nine.txt
+
+# Run the crossings with VDD and VDDA both at their minimum, then with the two supplies opposed
+study-crossings: netlists
+	@echo "study: decision at ss, -40 C and ff, 125 C with both supplies at minimum and opposed"
+	mkdir -p $(STUDY)
+	{ signoff sim signoff/flash5.toml decision --schematic --corner ss --at temp=-40; \
+	  signoff sim signoff/flash5.toml decision --schematic --corner ff --at temp=125 --at vdd=1.08 --at vdda=1.57; \
+	  for corner in "ss --at temp=-40" "ff --at temp=125"; do \
+	    signoff sim signoff/flash5.toml decision --schematic --corner $$corner --at vdd=1.08 --at vdda=1.73; \
+	    signoff sim signoff/flash5.toml decision --schematic --corner $$corner --at vdd=1.32 --at vdda=1.57; \
+	  done; \
+	} | tee $(STUDY)/crossings.txt
+
+# Patch a copy of the sources as the tail_mirror_halved fault does, and time its decisions
+study-halved:
+	@echo "study: decision with the tail mirror halved at the nine points"
+	rm -rf $(STUDY)/halved && mkdir -p $(STUDY)/halved
+	git ls-files -co --exclude-standard | tar -cf - -T - | tar -xf - -C $(STUDY)/halved
+	cd $(STUDY)/halved && patch -p1 -s < tests/faults/tail_mirror_halved.patch && mkdir -p build/netlist && \
+	  $(XSCHEM) -o build/netlist -N flash5_slice.spice xschem/flash5_slice.sch && \
+	  for corner in $(CORNERS); do \
+	    signoff sim signoff/flash5.toml decision --schematic --corner $$corner --at temp=-40,27,125; \
+	  done | tee ../halved.txt
+
+study-shares: netlists
+	@echo "study: offset shares by device class"
+	for temp in 27 125; do \
+	  $(PY) benches/shares.py --temp $$temp --report $(STUDY)/shares_$$temp.json; \
+	done | tee $(STUDY)/shares.txt

@@ -28,6 +28,9 @@ class Device:
 DEVICES = {
     "npn": Device("npn", "npn", "npn", "npn13G2"),
     "nmos": Device("nmos", "mos", "nmos", "nmos"),
+    "pmos": Device("pmos", "pmos", "pmos", "pmos"),
+    "nmos_hv": Device("nmos_hv", "nmos_hv", "nmos_hv", "nmosHV"),
     "rppd": Device("rppd", "rppd", "rppd", "rppd"),
     "ptap": Device("ptap", "tap", "ptap", "ptap1"),
+    "ntap": Device("ntap", "ntap", "ntap", "ntap1"),
 }

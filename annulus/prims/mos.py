@@ -1,6 +1,7 @@
 """MOS transistors"""
 
 import math
+from dataclasses import dataclass
 
 from .. import tech
 from ..layout import Drawn, Port, layer, rect, require, on_grid, unique_name, number_text
@@ -22,6 +23,26 @@ METAL_ENDCAP = _nm("M1.c1")
 CONT_ROW = 2 * CONT_ACTIV + CONT
 CONT_PITCH = CONT + CONT_SPACE
 
+# Rule values missing from tech.RULES, in nm
+IMPLANT_ACTIV = 180  # pSD.c
+IMPLANT_GATE = 300  # pSD.i
+WELL_ACTIV = 310  # NW.c
+THICK_OXIDE_ACTIV = 270  # TGO.a
+THICK_OXIDE_GATE = 340  # TGO.c
+
+
+@dataclass(frozen=True)
+class Range:
+    """Parameter range of one MOS device, lengths in um"""
+
+    device: str
+    finger_min: float
+    finger_max: float
+    length_min: float
+    length_max: float
+    gates_max: int
+
+
 # Limits in um. The minimums are the PCell's Wmin and Lmin, the maximums the valid
 # range of sg13g2_moslv_parm.lib and the kit's nmos_maxNG.
 FINGER_MIN = 0.15
@@ -32,6 +53,7 @@ GATES_MAX = 100
 # Narrower fingers that are not on this step get no contacts from the PCell
 SMALL_FINGER = 0.3
 SMALL_FINGER_STEP = 0.01
+NMOS = Range("nmos", FINGER_MIN, FINGER_MAX, LENGTH_MIN, LENGTH_MAX, GATES_MAX)
 
 XOR_GRID = [
     {"w": 0.15, "l": 0.13, "ng": 1},
@@ -48,27 +70,35 @@ XOR_GRID = [
 ]
 
 
-def _number(name, value):
+def _number(device, name, value):
     real = isinstance(value, (int, float)) and not isinstance(value, bool)
-    require(real and math.isfinite(value), f"nmos {name} = {value!r} is not a number")
+    require(real and math.isfinite(value), f"{device} {name} = {value!r} is not a number")
     return float(value)
 
 
-def check(w, l, ng):
-    w = _number("w", w)
-    l = _number("l", l)
-    ng = _number("ng", ng)
-    require(ng == int(ng) and 1 <= ng <= GATES_MAX, f"nmos ng = {ng:g} is not an integer from 1 to {GATES_MAX}")
-    require(on_grid(w), f"nmos w = {w:g} um is off the {tech.GRID:g} um grid")
-    require(on_grid(l), f"nmos l = {l:g} um is off the {tech.GRID:g} um grid")
-    require(LENGTH_MIN <= l <= LENGTH_MAX, f"nmos l = {l:g} um is outside {LENGTH_MIN:g} to {LENGTH_MAX:g} um")
+def limit(limits, w, l, ng):
+    """Refuse parameters outside a device's range or that its PCell draws without contacts."""
+    device = limits.device
+    w = _number(device, "w", w)
+    l = _number(device, "l", l)
+    ng = _number(device, "ng", ng)
+    require(ng == int(ng) and 1 <= ng <= limits.gates_max,
+            f"{device} ng = {ng:g} is not an integer from 1 to {limits.gates_max}")
+    require(on_grid(w), f"{device} w = {w:g} um is off the {tech.GRID:g} um grid")
+    require(on_grid(l), f"{device} l = {l:g} um is off the {tech.GRID:g} um grid")
+    require(limits.length_min <= l <= limits.length_max,
+            f"{device} l = {l:g} um is outside {limits.length_min:g} to {limits.length_max:g} um")
 
     finger = w / ng
-    require(FINGER_MIN <= finger <= FINGER_MAX,
-            f"nmos w/ng = {finger:g} um is outside {FINGER_MIN:g} to {FINGER_MAX:g} um")
-    require(on_grid(finger), f"nmos w/ng = {finger:g} um is off the {tech.GRID:g} um grid")
+    require(limits.finger_min <= finger <= limits.finger_max,
+            f"{device} w/ng = {finger:g} um is outside {limits.finger_min:g} to {limits.finger_max:g} um")
+    require(on_grid(finger), f"{device} w/ng = {finger:g} um is off the {tech.GRID:g} um grid")
     require(finger >= SMALL_FINGER or on_grid(finger, SMALL_FINGER_STEP),
-            f"nmos w/ng = {finger:g} um is under {SMALL_FINGER:g} um and off the {SMALL_FINGER_STEP:g} um step")
+            f"{device} w/ng = {finger:g} um is under {SMALL_FINGER:g} um and off the {SMALL_FINGER_STEP:g} um step")
+
+
+def check(w, l, ng):
+    limit(NMOS, w, l, ng)
 
 
 def pcell_params(w, l, ng):
@@ -77,7 +107,7 @@ def pcell_params(w, l, ng):
 
 def nmos(layout, w, l, ng=1):
     check(w, l, ng)
-    return _mos(layout, "nmos", w, l, int(ng))
+    return draw(layout, "nmos", w, l, int(ng))
 
 
 # Round down to the grid as the PCells do
@@ -94,7 +124,8 @@ def _contacts(height):
     return [_down(CONT_ACTIV * (count - 1) + row * (height - CONT_ROW), count - 1) for row in range(count)]
 
 
-def _mos(layout, kind, w, l, ng):
+def draw(layout, kind, w, l, ng, pmos=False, thick_oxide=False):
+    """Draw a MOS transistor of checked parameters as the nmos, pmos or nmosHV PCell does."""
     cell = layout.create_cell(unique_name(layout, f"{kind}_ng{ng}"))
     width = round(w * 1000) // ng
     length = round(l * 1000)
@@ -114,7 +145,7 @@ def _mos(layout, kind, w, l, ng):
         return value / 1000
 
     # Draw straps, contacts and contact-row diffusion
-    straps, gates = [], []
+    straps, gates, rows = [], [], []
     pitch = CONT + 2 * gate_space + length
     for index in range(ng + 1):
         left = CONT_ACTIV + index * pitch
@@ -122,7 +153,7 @@ def _mos(layout, kind, w, l, ng):
         straps.append(rect(cell, "Metal1", um(left), um(bottom), um(right), um(top)))
         for y in contacts:
             rect(cell, "Cont", um(left), um(y), um(right), um(y + CONT))
-        rect(cell, "Activ", um(left - CONT_ACTIV), 0, um(right + CONT_ACTIV), um(CONT_ROW))
+        rows.append(rect(cell, "Activ", um(left - CONT_ACTIV), 0, um(right + CONT_ACTIV), um(CONT_ROW)))
 
     # Draw gate fingers
     for index in range(ng):
@@ -132,12 +163,32 @@ def _mos(layout, kind, w, l, ng):
         rect(cell, "HeatTrans", *box)
 
     # Draw the channel diffusion
-    rect(cell, "Activ", 0, um(offset), um(ng * pitch + CONT_ROW), um(offset + width))
+    end = ng * pitch + CONT_ROW
+    rect(cell, "Activ", 0, um(offset), um(end), um(offset + width))
 
-    # Mark the first source, drain and gate as the PCell does
-    cell.shapes(layer(layout, "Metal1.pin")).insert(straps[0])
-    cell.shapes(layer(layout, "Metal1.pin")).insert(straps[1])
-    cell.shapes(layer(layout, "GatPoly.pin")).insert(gates[0])
+    if pmos:
+        # Draw the implant and the minimum well. The PCell widens the well over narrow
+        # fingers by half the contact-row overhang plus half a grid step, rounded down.
+        rect(cell, "pSD", um(-IMPLANT_ACTIV), um(offset - IMPLANT_GATE),
+             um(end + IMPLANT_ACTIV), um(offset + width + IMPLANT_GATE))
+        well = max(_down(CONT_ROW - width + round(tech.GRID * 1000), 2), 0)
+        rect(cell, "NWell", um(-WELL_ACTIV), um(offset - WELL_ACTIV - well),
+             um(end + WELL_ACTIV), um(offset + width + WELL_ACTIV + well))
+
+        # The pmos PCell marks its bulk pin with a Substrate box over the last contact
+        # row and puts nothing on the pin layers. Copy both, since the box covers no
+        # gate and so leaves the device to the kit's LVS.
+        cell.shapes(layer(layout, "Substrate")).insert(rows[-1])
+    else:
+        # Mark the first source, drain and gate as the PCell does
+        cell.shapes(layer(layout, "Metal1.pin")).insert(straps[0])
+        cell.shapes(layer(layout, "Metal1.pin")).insert(straps[1])
+        cell.shapes(layer(layout, "GatPoly.pin")).insert(gates[0])
+
+    # Draw the thick gate oxide around diffusion and gates
+    if thick_oxide:
+        rect(cell, "ThickGateOx", um(-THICK_OXIDE_ACTIV), gates[0].bottom - um(THICK_OXIDE_GATE),
+             um(end + THICK_OXIDE_ACTIV), gates[0].top + um(THICK_OXIDE_GATE))
 
     # Ports list the first S, G and D, then every further strap and finger under the same names
     ports = [Port("S", "Metal1", straps[0]), Port("G", "GatPoly", gates[0]), Port("D", "Metal1", straps[1])]

@@ -1,11 +1,11 @@
-"""Substrate taps and guard rings"""
+"""Substrate and well taps and guard rings"""
 
 import math
 
 import klayout.db as db
 
 from .. import tech
-from ..layout import Drawn, ParameterError, Port, label, layer, number_text, on_grid, rect, require, unique_name
+from ..layout import Drawn, Port, label, layer, number_text, on_grid, rect, require, unique_name
 
 # Rule values missing from tech.RULES, in um
 CONT_SPACE_ARRAY = 0.20  # Cnt.b1
@@ -14,9 +14,18 @@ IMPLANT_SPACE = 0.31  # pSD.b
 IMPLANT_HOLE = 0.25  # pSD.l, in um2
 BLOCK_IMPLANT_SPACE = 0.31  # nSDB.c
 NPN_TIE_ENCLOSURE = 0.20  # npnG2.c
+WELL_ACTIV_ENCLOSURE = 0.31  # NW.c
+WELL_TIE_ENCLOSURE = 0.24  # NW.e
+IMPLANT_NTAP_SPACE = 0.03  # pSD.d1
+IMPLANT_NTAP_CONT_SPACE = 0.09  # Cnt.g1
+ACTIV_HOLE = 0.15  # Act.e, in um2
+TIE_REACH = 6.00  # LU.d
 
 # How far the npn13G2 PCell draws its nSD:block inside its own pSD outline, in um
 NPN_BLOCK_INSET = 0.90
+
+# How far the sg13_lv_pmos PCell draws its pSD inside its NWell outline, at the gate ends, in um
+PMOS_IMPLANT_INSET = 0.01
 
 # The PCell's ptap1_minLW, for both sides
 TAP_MIN = 0.78
@@ -59,11 +68,17 @@ def _number(owner, name, value):
     return float(value)
 
 
+def check_sides(owner, sides, minimum, maximum=math.inf):
+    """Refuse tap sides, given as (name, um) pairs, outside the kit's range or off the grid."""
+    for name, value in sides:
+        value = _number(owner, name, value)
+        require(value >= minimum - 1e-9, f"{owner} {name} = {value:g} um is under the kit's minimum of {minimum:g} um")
+        require(value <= maximum + 1e-9, f"{owner} {name} = {value:g} um is over the kit's maximum of {maximum:g} um")
+        require(on_grid(value), f"{owner} {name} = {value:g} um is off the {tech.GRID:g} um grid")
+
+
 def check(w=TAP_MIN, l=TAP_MIN):
-    for name, value in (("w", w), ("l", l)):
-        value = _number("ptap", name, value)
-        require(value >= TAP_MIN - 1e-9, f"ptap {name} = {value:g} um is under the kit's minimum of {TAP_MIN:g} um")
-        require(on_grid(value), f"ptap {name} = {value:g} um is off the {tech.GRID:g} um grid")
+    check_sides("ptap", (("w", w), ("l", l)), TAP_MIN)
 
 
 def pcell_params(w=TAP_MIN, l=TAP_MIN):
@@ -76,12 +91,9 @@ def _contact_columns(span, space):
     return (span - 2 * enclosure + space + 1) // (size + space)
 
 
-def ptap(layout, w=TAP_MIN, l=TAP_MIN):
-    check(w, l)
-    cell = layout.create_cell(unique_name(layout, "ptap"))
-    width, length = _nm(w), _nm(l)
+def contact_array(cell, width, length):
+    """Draw the tap PCells' contact array on a width x length nm diffusion; return its box in nm."""
     size, enclosure = _nm(tech.RULES["Cnt.a"]), _nm(tech.RULES["Cnt.c"])
-    endcap, implant = _nm(tech.RULES["M1.c1"]), _nm(tech.RULES["pSD.c1"])
 
     # Count the contact array
     space = _nm(tech.RULES["Cnt.b"])
@@ -98,9 +110,17 @@ def ptap(layout, w=TAP_MIN, l=TAP_MIN):
         for row in range(rows):
             x, y = left + column * pitch, bottom + row * pitch
             rect(cell, "Cont", *_um(x, y, x + size, y + size))
+    return left, bottom, left + columns * pitch - space, bottom + rows * pitch - space
+
+
+def ptap(layout, w=TAP_MIN, l=TAP_MIN):
+    check(w, l)
+    cell = layout.create_cell(unique_name(layout, "ptap"))
+    width, length = _nm(w), _nm(l)
+    endcap, implant = _nm(tech.RULES["M1.c1"]), _nm(tech.RULES["pSD.c1"])
+    left, bottom, right, top = contact_array(cell, width, length)
 
     # Cover the array with Metal1
-    right, top = left + columns * pitch - space, bottom + rows * pitch - space
     rect(cell, "Metal1", *_um(left, bottom - endcap, right, top + endcap))
     pin = rect(cell, "Metal1.pin", *_um(left, bottom, right, top))
 
@@ -125,24 +145,48 @@ def _ring_width():
     return -(-band // step) * step
 
 
+def _ntap_ring_width():
+    """Narrowest ntap band, n+ Activ round one contact row and NW.e of NWell beyond it, in nm."""
+    activ = max(_nm(tech.RULES["Cnt.a"] + 2 * tech.RULES["Cnt.c"]), _nm(tech.RULES["Act.a"]))
+    return activ + _nm(WELL_TIE_ENCLOSURE)
+
+
 RING_WIDTH = _ring_width() / 1000
+RING_WIDTHS = {"ptap": RING_WIDTH, "ntap": _ntap_ring_width() / 1000}
+
+# Widest ntap band whose Activ reaches no further than LU.d beyond its contact row, in um
+NTAP_RING_MAX = (_nm(tech.RULES["Cnt.a"]) + 2 * _nm(TIE_REACH) + _nm(WELL_TIE_ENCLOSURE)) / 1000
 
 
 def _ring_kind(kind):
-    if kind == "ntap":
-        raise ParameterError("ntap rings come with the ntap primitive")
-    require(kind == "ptap", f"ring kind = {kind!r} is not {' or '.join(KINDS)}")
+    require(kind in KINDS, f"ring kind = {kind!r} is not {' or '.join(KINDS)}")
+
+
+def ring_width(kind="ptap"):
+    """Narrowest band in um of a ring of the given kind."""
+    _ring_kind(kind)
+    return RING_WIDTHS[kind]
 
 
 def ring_spacing(kind="ptap"):
-    """Clearance in um between a ring's inner box and the npn13G2 shapes it encloses.
+    """Clearance in um between a ring's inner box and the devices it encloses.
 
-    The enclosed npn13G2's outermost shape is the pSD of its own substrate tie, so pSD.b
-    sets the clearance. The two Activ rings then lie pSD.c1 and npnG2.c further apart,
-    which Act.b needs, and the npn's nSD:block lies NPN_BLOCK_INSET inside its pSD outline,
-    which nSDB.c needs.
+    A ptap ring encloses npn13G2 devices. Their outermost shape is the pSD of their own
+    substrate tie, so pSD.b sets the clearance. The two Activ rings then lie pSD.c1 and
+    npnG2.c further apart, which Act.b needs, and the npn's nSD:block lies NPN_BLOCK_INSET
+    inside its pSD outline, which nSDB.c needs.
+
+    An ntap ring encloses sg13_lv_pmos devices, whose outline is their NWell. Their wells
+    merge with the ring's NWell plate, so no well rule binds. Their pSD comes within
+    PMOS_IMPLANT_INSET of the outline at the gate ends and faces the ring's n+ Activ, which
+    starts at the inner box, so pSD.d1 sets the clearance. Cnt.g1 to the ring's contacts and
+    Act.b to the pmos Activ, which lies NW.c inside the outline, are met with it.
     """
     _ring_kind(kind)
+    if kind == "ntap":
+        return round(max(IMPLANT_NTAP_SPACE - PMOS_IMPLANT_INSET,
+                         IMPLANT_NTAP_CONT_SPACE - PMOS_IMPLANT_INSET - tech.RULES["Cnt.c"],
+                         tech.RULES["Act.b"] - WELL_ACTIV_ENCLOSURE), 3)
     implant = tech.RULES["pSD.c1"]
     return max(IMPLANT_SPACE,
                tech.RULES["Act.b"] - implant - NPN_TIE_ENCLOSURE,
@@ -155,21 +199,40 @@ def check_ring(inner, width=RING_WIDTH, kind="ptap"):
     require(not inner.empty() and inner.width() > 0 and inner.height() > 0, f"ring inner = {inner} is an empty box")
     for value in (inner.left, inner.bottom, inner.right, inner.top):
         require(on_grid(value), f"ring inner = {inner} has an edge off the {tech.GRID:g} um grid")
-    hole = IMPLANT_SPACE
-    require(inner.width() >= hole - 1e-9 and inner.height() >= hole - 1e-9,
-            f"ring inner = {inner} is narrower than the pSD space of {hole:g} um")
-    require(inner.area() >= IMPLANT_HOLE - 1e-9,
-            f"ring inner = {inner} encloses less than the pSD hole area of {IMPLANT_HOLE:g} um2")
+
+    # Keep the hole of the pSD band, or of the ntap ring's Activ band, legal
+    if kind == "ptap":
+        name, space, hole = "pSD", IMPLANT_SPACE, IMPLANT_HOLE
+    else:
+        name, space, hole = "Activ", tech.RULES["Act.b"], ACTIV_HOLE
+    require(inner.width() >= space - 1e-9 and inner.height() >= space - 1e-9,
+            f"ring inner = {inner} is narrower than the {name} space of {space:g} um")
+    require(inner.area() >= hole - 1e-9,
+            f"ring inner = {inner} encloses less than the {name} hole area of {hole:g} um2")
+
     width = _number("ring", "width", width)
-    require(width >= RING_WIDTH - 1e-9, f"ring width = {width:g} um is under the minimum of {RING_WIDTH:g} um")
+    minimum = RING_WIDTHS[kind]
+    advice = "" if kind == "ptap" else f"; pass width=ring_width({kind!r}) or more"
+    require(width >= minimum - 1e-9, f"ring width = {width:g} um is under the minimum of {minimum:g} um{advice}")
+    if kind == "ntap":
+        require(width <= NTAP_RING_MAX + 1e-9,
+                f"ring width = {width:g} um is over the maximum of {NTAP_RING_MAX:g} um, "
+                f"where the Activ would reach more than {TIE_REACH:g} um beyond its contacts")
     require(on_grid(width), f"ring width = {width:g} um is off the {tech.GRID:g} um grid")
 
 
 def ring(layout, inner, width=RING_WIDTH, kind="ptap", name=None):
     """Closed guard ring whose band of the given width lies just outside inner.
 
-    pSD covers the whole band, Activ sits pSD.c1 inside it, and one contact row runs
-    round it under a Metal1 ring. The port TAP is the bottom side of the Metal1 ring.
+    In a ptap ring pSD covers the whole band and Activ sits pSD.c1 inside it. In an ntap
+    ring the Activ runs from inner out to NW.e short of the band's edge, and one NWell plate
+    covers the band and all of inner, so that the wells of enclosed pmos devices merge with
+    it. An ntap ring is never narrower than ring_width("ntap"), so pass its width. Either
+    way one contact row runs round the Activ under a Metal1 ring. The port TAP is the bottom
+    side of the Metal1 ring.
+
+    LU.a keeps pmos diffusion within 20 um of an NWell tie, so an ntap ring whose inner box
+    is wider than 40 um both ways needs ntap1 ties inside as well.
     """
     check_ring(inner, width, kind)
     cell = layout.create_cell(unique_name(layout, name or f"ring_{kind}"))
@@ -185,22 +248,29 @@ def ring(layout, inner, width=RING_WIDTH, kind="ptap", name=None):
         hull.insert_hole(db.DBox(*_um(x0 - start, y0 - start, x1 + start, y1 + start)))
         cell.shapes(layer(layout, name)).insert(hull)
 
-    # Draw the three bands
-    annulus("pSD", 0, band)
-    annulus("Activ", implant, band - implant)
-    annulus("Metal1", implant + metal_inset, band - implant - metal_inset)
+    # Draw the implant band or the well plate
+    if kind == "ptap":
+        start, stop = implant, band - implant
+        annulus("pSD", 0, band)
+    else:
+        start, stop = 0, band - _nm(WELL_TIE_ENCLOSURE)
+        rect(cell, "NWell", *_um(x0 - band, y0 - band, x1 + band, y1 + band))
 
-    # Centre the row across the band
-    near = implant + enclosure + _down((band - 2 * implant - 2 * enclosure - size) // 2)
+    # Draw the diffusion and metal bands
+    annulus("Activ", start, stop)
+    annulus("Metal1", start + metal_inset, stop - metal_inset)
+
+    # Centre the row across the Activ band
+    near = start + enclosure + _down((stop - start - 2 * enclosure - size) // 2)
     far = near + size
 
-    def spread(start, stop):
-        count = (stop - start + space) // pitch
-        offset = _down((stop - start - count * pitch + space) // 2)
-        return [start + offset + index * pitch for index in range(max(count, 0))]
+    def spread(first, last):
+        count = (last - first + space) // pitch
+        offset = _down((last - first - count * pitch + space) // 2)
+        return [first + offset + index * pitch for index in range(max(count, 0))]
 
     # Run the bottom and top rows through the corners
-    reach = band - implant - enclosure
+    reach = stop - enclosure
     for x in spread(x0 - reach, x1 + reach):
         rect(cell, "Cont", *_um(x, y0 - far, x + size, y0 - near))
         rect(cell, "Cont", *_um(x, y1 + near, x + size, y1 + far))
@@ -211,6 +281,6 @@ def ring(layout, inner, width=RING_WIDTH, kind="ptap", name=None):
         rect(cell, "Cont", *_um(x1 + near, y, x1 + far, y + size))
 
     # Take the bottom metal side as port
-    outer = band - implant - metal_inset
-    tap = db.DBox(*_um(x0 - outer, y0 - outer, x1 + outer, y0 - implant - metal_inset))
+    outer = stop - metal_inset
+    tap = db.DBox(*_um(x0 - outer, y0 - outer, x1 + outer, y0 - start - metal_inset))
     return Drawn(cell, [Port("TAP", "Metal1", tap)])

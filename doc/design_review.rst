@@ -1,0 +1,93 @@
+Design review findings
+======================
+
+The design review of the annulus architecture reported nine findings. This table keeps the project's own record of each one: the case that failed, how severe it is, what the design does about it, and the test or run that covers it. A planned cover names its step in the order of work of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The latch input sat at VDDA minus a load drop minus a VBE and moved from 0.59 V to 0.96 V over the corners, too low at ss, -40 C for a fast StrongARM.
+     - high
+     - The second stage of flash5_slice (M9 to M11) has rppd loads R3 and R4 to VDD, so the latch input sits a fixed drop below VDD at every corner.
+     - The decision bench prints vcm_latch_v at the nine points in every `signoff run` of signoff/flash5.toml. `make study-crossings` runs it at ss, -40 C and at ff, 125 C with both supplies at minimum, and doc/flash5.md gives the window. The full crossings configuration follows in step 8.
+   * - 2
+     - The kit's npn13G2 area mismatch of 10 % per instance gives 5 to 7 mV of untrimmed slice offset against a 2 mV row.
+     - high
+     - A 5-bit trim steers binary fractions of a unit current into the preamp loads. The unit mirrors VBT, which tracks the tail current, so the input-referred step scales with VT. The offset bench searches the code on each sample before it measures the residual.
+     - The offset bench on the slice schematic (rows offset_sigma and offset_raw_sigma), and tests/test_offset.py, which compares the raw sigma over 20 samples at tt, 27 C and 125 C with 2 x VT x 0.1. The comparison misses by 23 % and 25 % and is listed in signoff/pending, because the followers and the MOS stages add to the input devices.
+   * - 3
+     - With the input stepped at the falling edge, the preamp recovered before the measured interval, so a halved tail could not fail decision_time.
+     - high
+     - The decision bench steps the input from the opposite full scale 500 ps before the rising edge and scores a wrong or missing decision as one full period.
+     - The decision bench (row decision_time), and `make study-halved`, which times the slice schematic patched by tests/faults/tail_mirror_halved.patch at the nine points. The halved tail costs 5 to 44 ps and fails no point that the design as drawn meets, so doc/flash5.md records that this stimulus does not catch it. The [[fault]] entry follows with the slice layout in step 3.
+   * - 4
+     - The tap-short fault made the static bench probe nets inside the slices, which a layout fault cannot reach, so the run crashed instead of failing DNL.
+     - high
+     - The static bench will probe only nets labelled in the flash5 top cell, and VCE moves to the soa bench.
+     - Planned with the flash5 top in step 5, by the ladder_taps_shorted_dnl [[fault]].
+   * - 5
+     - A transient of 31 model slices and 2,160 offset transients brought CI to 45 to 88 minutes on two cores.
+     - high
+     - The offset bench works on operating points alone, every transient bounds its step at 10 ps, and each ngspice run keeps to one thread.
+     - CI prints the wall time of each configuration, and doc/ci_budget.md holds the CPU seconds of each bench measured on the schematic.
+   * - 6
+     - A common-mode error of 50 mV cut the preamp gain at threshold from 3.2 to 1.5.
+     - high
+     - flash5 accepts +-25 mV of input common-mode error and brings out VCMO for the CTLE's servo.
+     - Planned in step 8, by the crossings at +-25 mV of input common mode. The preamp_gain stretch row of signoff/flash5.toml tracks the gain at threshold.
+   * - 7
+     - With the follower sinks off in power-down, the followers floated toward VDDA and put 1.38 V on a latch gate.
+     - medium
+     - A diode-connected sg13_hv_nmos (M7, M8) from each follower output to VSS keeps a trickle flowing in power-down and whenever VDD is down, so the follower output stays below 1.35 V.
+     - Planned with the soa bench and the lv_voltage row in step 5.
+   * - 8
+     - Latches and the clock tree took 2.2 mA against 1.3 mA planned, and simple mirrors drew 101 uA per slice from VDDA.
+     - medium
+     - Every share is set from measured cells. The preamp tails are cascoded.
+     - The decision bench prints the slice's own VDDA and VDD currents at the nine points, and doc/flash5.md gives them at ff, 125 C. They leave 0.58 mA for the encoder and the clock tree and no 0.5 mA margin. The dynamic bench follows in step 6.
+   * - 9
+     - `annulus bench` ran DNL and tdec without mismatch and emptied the sign-off folder.
+     - medium
+     - signoff/flash5_char.toml will add stretch rows with samples, and `annulus bench` will write under build/bench/flash5.
+     - Planned in step 8, by a CLI test with --mc 2.
+
+Second review cases
+-------------------
+
+A second reading of the plan raised five cases. Each one that held is kept here, with what was run for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Case
+     - What was run or decided
+     - Status
+   * - 2.1
+     - At ss, VDDA is 1.57 V, so a CTLE with loads to VDDA and its output held at 1.40 V can swing only +-0.34 V, short of the +-0.40 V that flash5 needs.
+     - Nothing was simulated, because the CTLE is not drawn. The rule is written into the todo:ctle:bench/tran row: the tran bench prints the output swing at ss with VDDA at 1.57 V.
+     - Open and listed. The shared common mode of 1.40 V still stands in the slice.
+   * - 2.2
+     - No flash5 bench shifts data through the trim chain of 31 slices, so a hold failure between slices would go unseen.
+     - tests/test_trimreg.py loads two words into one flash5_trimreg at three corners and checks clock-to-Q against the hold need of the next flop. The chain through all slices is not built, and the todo:flash5:trim row carries the clocked bench that must check every register and TDOUT.
+     - Open and listed.
+   * - 2.3
+     - The dynamic bench reaches at most eight codes, so a missing Gray OR input for one code would pass every row.
+     - The encoder is not built. The todo:flash5:encoder row carries the gating test of all 32 thermometer codes and every single-bubble pattern.
+     - Not built yet, listed.
+   * - 2.4
+     - The crossings run only the shortest bench and never oppose VDDA and VDD.
+     - `make study-crossings` runs the decision bench at ss, -40 C and ff, 125 C with both supplies at minimum, and with VDDA at 1.73 V against VDD at 1.08 V and the reverse. The slice decides correctly at all of them, and doc/flash5.md gives the figures. The offset and soa benches at the crossings follow with the crossings configuration, as the todo:flash5:crossings row says.
+     - Decision bench handled, the rest listed.
+   * - 2.5
+     - With PD high the ladder still draws 200 uA from VRP and IBIAS 20 uA, and a bench that reads only VDDA and VDD would miss both.
+     - The powerdown bench is not written. The todo:flash5:bench/powerdown row carries the rule that ileak_ua sums VDDA, VDD, VRP and IBIAS and that the port table says what interrupts the ladder and IBIAS currents.
+     - Not built yet, listed.

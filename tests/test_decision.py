@@ -1,0 +1,78 @@
+"""Decision bench: polarity pick, scoring, brackets, common mode and currents against hand values"""
+
+import pytest
+
+from annulus.prims import rppd
+from annulus.spice import RunFailed, bench, figures_of, netlist
+
+FIGURES = ("tdec_ps", "tdec_up_ps", "tdec_down_ps", "vcm_latch_v", "threshold_mv", "islice_vdda_ua", "islice_vdd_ua")
+PERIOD_PS = 2000
+
+
+@pytest.fixture(scope="module")
+def slice_netlist(tmp_path_factory):
+    return netlist(tmp_path_factory.mktemp("netlist"), "flash5_slice")
+
+
+def overdrive(up_mv, down_mv):
+    def edit(lines):
+        return [f".param overdrive_up={up_mv}m overdrive_down={down_mv}m" if line.startswith(".param overdrive_up")
+                else line for line in lines]
+    return edit
+
+
+def decide(tmp_path, slice_netlist, name, edit=None):
+    return bench(tmp_path, name, "decision.sp", netlists=[slice_netlist], edit=edit)
+
+
+@pytest.mark.parametrize("up_mv, down_mv, slower", [(0.05, 30, "up"), (30, 1, "down")])
+def test_worse_polarity_is_taken_in_both_orders(tmp_path, slice_netlist, up_mv, down_mv, slower):
+    print(f"decision: overdrive {up_mv} mV up and {down_mv} mV down, the {slower} decision is slower")
+    figures = figures_of(decide(tmp_path, slice_netlist, f"order_{slower}", overdrive(up_mv, down_mv)), FIGURES)
+    print(f"decision: up {figures['tdec_up_ps']:.0f} ps, down {figures['tdec_down_ps']:.0f} ps")
+    faster = "down" if slower == "up" else "up"
+    assert figures[f"tdec_{slower}_ps"] > figures[f"tdec_{faster}_ps"]
+    assert figures["tdec_ps"] == figures[f"tdec_{slower}_ps"]
+
+
+def test_wrong_decision_costs_a_full_period(tmp_path, slice_netlist):
+    print("decision: the up step lands 5 mV below the threshold, so the slice decides low")
+    figures = figures_of(decide(tmp_path, slice_netlist, "wrong", overdrive(-5, 1)), FIGURES)
+    assert figures["tdec_up_ps"] == PERIOD_PS
+    assert figures["tdec_down_ps"] < PERIOD_PS
+    assert figures["tdec_ps"] == PERIOD_PS
+
+
+def test_threshold_outside_the_bracket_fails(tmp_path, slice_netlist):
+    print("decision: taps spread by 60 mV, past the +-50 mV bracket")
+
+    def edit(lines):
+        taps = {"Vtp ": "Vtp vtp 0 1.6175", "Vtn ": "Vtn vtn 0 1.1825"}
+        return [taps.get(line[:4], line) for line in lines]
+    code, figures, log = decide(tmp_path, slice_netlist, "outside", edit)
+    assert code != 0
+    assert "threshold outside the +-50 mV bracket" in log
+    assert "tdec_ps" not in figures
+
+
+def test_missing_netlist_fails(tmp_path):
+    print("decision: no netlist for flash5_slice")
+    with pytest.raises(RunFailed):
+        figures_of(bench(tmp_path, "missing", "decision.sp", netlists=[tmp_path / "nokit_slice.spice"]), FIGURES)
+
+
+def test_common_mode_and_currents_match_hand_values(tmp_path, slice_netlist):
+    print("decision: latch input common mode and slice currents at tt, 27 C against hand values")
+    figures = figures_of(decide(tmp_path, slice_netlist, "nominal"), FIGURES)
+
+    # Take the second-stage tail as a copy of the 30 uA reference, split over two loads R3 and R4
+    load = rppd.resistance(0.5, 6.5)
+    common_mode = 1.2 - 30e-6 / 2 * load
+    print(f"decision: vcm_latch_v {figures['vcm_latch_v']:.3f} V, hand {common_mode:.3f} V")
+    assert figures["vcm_latch_v"] == pytest.approx(common_mode, abs=0.03)
+
+    # Add two tails of 30 uA, two follower sinks of a quarter of that and 32 trim units of 0.4 uA
+    analog = 2 * 30 + 2 * 30 / 4 + 32 * 0.4
+    print(f"decision: islice_vdda_ua {figures['islice_vdda_ua']:.1f} uA, hand {analog:.1f} uA")
+    assert figures["islice_vdda_ua"] == pytest.approx(analog, rel=0.15)
+    assert figures["tdec_ps"] < PERIOD_PS

@@ -9,7 +9,7 @@ annulus is a Python library of IHP SG13G2 layout primitives and the analog block
 | `make flash5` | installs what is missing, builds flash5 and signs it off |
 | `make check` | installs, builds every layout and netlist from source, runs the XOR and the tests, runs `signoff run` on every configuration with its wall time, and prints the pending list |
 
-`.ci/run` calls `make check`.
+`.ci/run` calls `make check`. `make study` reruns the slice study of doc/flash5.md on the schematic, outside CI, and writes its results under build/study.
 
 ## Tools you need
 

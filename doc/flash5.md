@@ -1,6 +1,6 @@
 # flash5 datasheet
 
-flash5 is the 5-bit flash quantizer of annulus. This datasheet grows with the block. So far it covers the preamp core, flash5_preamp, which every slice is built around.
+flash5 is the 5-bit flash quantizer of annulus. This datasheet grows with the block. So far it covers the preamp core, flash5_preamp, and the comparator slice built around it, flash5_slice, with its trim register flash5_trimreg. The slice exists as a schematic, and every slice figure below comes from the schematic netlist.
 
 ## Preamp core
 
@@ -40,3 +40,138 @@ The figures below come from the `signoff run signoff/flash5.toml` of `make check
 The project's stretch row preamp_gain asks for at least 3.0 V/V and is missed at 125 C in all three corners. The tail current is constant over temperature here, so gm falls as 1/T. The slice study takes this up with its bias.
 
 The gain at tt, 27 C was compared with the hand value gm x RL by the test test_gain_at_threshold_matches_gm_times_rl on the schematic netlist. Both pairs draw 76.0 uA in all, so each device carries 19.0 uA and gm = 19.0 uA / 25.87 mV = 0.735 mS. With RL = 4981 ohm the hand value is 3.66 V/V, and ngspice gives 3.43 V/V, 6 % lower, as base and emitter resistance would make it.
+
+## Slice
+
+Each of the 31 slices takes the preamp core and adds what a decision at 500 MHz needs.
+
+| Stage | Devices | Notes |
+|---|---|---|
+| preamp | Q1 to Q4, R1, R2 | the core above, rppd loads of 4981 ohm to VDDA |
+| tails | M1, M2 with cascodes M3, M4 | copies of the 30 uA reference on VBN, cascode gate VBC |
+| trim | MU0 to MU5, MP0 to MP4, MN0 to MN5 | 32 units on VBT, binary groups steered by sg13_hv_nmos switches into OUTP or OUTN |
+| followers | Q5, Q6 with sinks M5, M6 and trickle M7, M8 | the trickle is a diode-connected sg13_hv_nmos that keeps current flowing when VBN is off |
+| second stage | M9 to M11, R3, R4 | rppd loads of about 3.4 kOhm to VDD hold the latch input near VDD |
+| latch and hold | flash5_latch | StrongARM deciding on CLK rising, then a NAND hold latch driving Q and QB |
+
+The trim unit mirrors its own bias line VBT rather than VBN. The unit devices are long (l = 6 um) and the tail devices short (l = 0.5 um), and a common gate would let their ratio drift by about 30 % from -40 C to 125 C. With eight units in their own diode on VBT, fed from the bias block in proportion to the tail reference, the ratio holds and the input-referred step scales with VT as the npn offset does. The trim code counts units steered into OUTP, and code 16 balances the loads because a fixed unit always flows into OUTN.
+
+### Slice ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VINP, VINN | input | analog input pair |
+| VTP, VTN | input | ladder taps k and 32 - k |
+| CLK | input | 500 MHz clock, decision on the rising edge |
+| T0 to T4, TB0 to TB4 | input | trim word and its complement, from flash5_trimreg |
+| VBN, VBC, VBT | input | tail mirror gate, tail cascode gate and trim unit gate, from the bias block |
+| Q, QB | output | held decision, Q high above threshold |
+| VDDA, VDD, VSS | supply | |
+
+### Trim register
+
+flash5_trimreg is a chain of five flash5_dff master-slave flip-flops on TCLK. You shift the word in most significant bit first, so after five rising TCLK edges the first bit sits on T4. TDOUT repeats T4 through one inverter and feeds TDIN of the next slice.
+
+| Port | Direction | Description |
+|---|---|---|
+| TCLK, TDIN | input | serial clock and data, VDD levels |
+| TDOUT | output | end of this slice's chain |
+| T0 to T4, TB0 to TB4 | output | trim word to the slice |
+| VDD, VSS | supply | |
+
+### Trim word
+
+The trim word was chosen from the raw offset at 125 C. The figures come from the `signoff run signoff/flash5.toml` of this commit, 20 mismatch samples at each point.
+
+| Quantity | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| raw offset sigma, worst corner | 4.95 mV | 6.45 mV | 8.69 mV |
+| trim step at tt | 1.36 mV | 1.66 mV | 2.07 mV |
+| trim range, 16 steps either way | 22 mV | 27 mV | 33 mV |
+| residual sigma after trim, worst corner | 0.40 mV | 0.54 mV | 0.57 mV |
+
+At 125 C the range covers 3.8 sigma of the raw offset, and the residual stays below 1.0 mV at all nine points. The row offset_sigma is met on the schematic. The steps are trim_step_mv of the offset bench at tt with nominal models.
+
+The offset bench works at the outer threshold, k = 31. It sweeps the input across its bracket with the clock held low, bisects the sweep for the sign change of the latch input difference and interpolates between the two points it is left with, so the threshold is found to well under 0.1 mV. A bracket that does not hold the sign change stops the run with an error. It does this once at mid code for offset_raw_mv, searches the trim code most significant bit first at the ideal threshold, and sweeps again for offset_mv. A sweep is used rather than separate operating points because separate operating points failed to converge for some mismatch samples at -40 C and 125 C.
+
+The bench reads the latch input, so the latch's own offset is not in these figures, and it has not been measured in the slice yet. You should read the residual with that in mind. The gain from the input to the latch input, which the offset bench prints as front_gain, is only 1.85 at tt, 27 C and 1.28 at 125 C at nominal models, so every millivolt of latch offset counts almost a millivolt at the input. A trim search by decisions would take it out, as long as the range still covers the sum.
+
+### Untrimmed offset against the hand value
+
+The four input devices alone give sigma = 2 x VT x 0.1, which is 5.17 mV at 27 C and 6.86 mV at 125 C. The test test_raw_offset_sigma_matches_the_input_devices compares this with the offset bench over 20 samples at tt. It reads 6.38 mV at 27 C and 8.61 mV at 125 C, 23 % and 25 % over, so both cases miss their 20 % and are listed in signoff/pending. The rest comes from the followers and the MOS stages, which reach the input through a small gain, as the shares below show.
+
+### Offset shares
+
+`make study-shares` runs the offset bench with the mismatch of one device class at a time, 20 samples at tt, and writes build/study/shares_27.json and shares_125.json.
+
+| Mismatched class | 27 C | 125 C |
+|---|---|---|
+| npn13G2, input pairs and followers | 5.52 mV | 7.62 mV |
+| rppd, preamp and second-stage loads | 0.60 mV | 0.89 mV |
+| MOS, tails, trim, sinks and second stage | 2.29 mV | 2.81 mV |
+| all together | 6.38 mV | 8.61 mV |
+
+The input pairs alone account for 5.17 and 6.86 mV of the npn13G2 share by the hand formula, which leaves about 1.9 and 3.3 mV to the followers, whose VBE mismatch of VT x 0.1 each reaches the input through the preamp gain. The latch is not in these figures.
+
+### Decision time
+
+The decision bench finds the threshold with the clock held low, then steps the input from the opposite full scale to 1 mV past it 500 ps before a rising edge, once upward and once downward. It times CLK rising through VDD/2 to Q through VDD/2 and reports the slower polarity, and a wrong or missing decision counts one full period of 2000 ps. The figures come from the `signoff run signoff/flash5.toml` of this commit.
+
+| Corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 342 ps | 350 ps | 372 ps |
+| ss | 640 ps | 612 ps | 594 ps |
+| ff | 224 ps | 236 ps | 265 ps |
+
+decision_time holds at tt and ff and misses at ss, where it is listed in signoff/pending. The latch sets the ss figure. Its own bench, benches/latch.sp, takes 493 ps at ss, -40 C for a clean 10 mV input, and even 300 mV needs over 300 ps there, because Vtn + |Vtp| is about 1.2 V at VDD 1.08 V and the cross-coupled pair starts slowly near mid-rail. The downward decision is the slower one because Q falls only after QB has risen in the NAND hold latch.
+
+Three attempts at the front end moved the ss, -40 C figure by 15 ps at most. They were run on edited copies of the slice netlist at ss -40 C, tt 27 C and ff 125 C during the study, and the copies are not kept in the repository. A tail of 1.5 times the current gave 527 and 612 ps for the two polarities, twice the second-stage load resistance gave 640 and 607 ps, and twice the second-stage current at half the load gave 530 and 631 ps, against 541 and 629 ps for the design as drawn. The follower sinks were cut from 1.6 um to 1.0 um in the same study, which saved 10 uA of VDDA per slice and did not move the decision time.
+
+### Latch input common mode
+
+The second stage sets the latch input at VDD less half its tail current times R3. The decision bench prints it as vcm_latch_v.
+
+| Corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 1.154 V | 1.150 V | 1.145 V |
+| ss | 1.036 V | 1.031 V | 1.025 V |
+| ff | 1.274 V | 1.271 V | 1.267 V |
+
+At the crossings of `make study-crossings` the window holds: 1.036 V at ss, -40 C and 1.030 V at ff, 125 C with VDD at 1.08 V and VDDA at 1.57 V, where the decision takes 374 ps. The window from 1.02 V to 1.28 V follows VDD and not VDDA.
+
+The same target runs the two supplies against each other, since their tolerances are independent.
+
+| Point | VDD | VDDA | tdec_ps | vcm_latch_v |
+|---|---|---|---|---|
+| ss, -40 C | 1.08 V | 1.73 V | 632 ps | 1.031 V |
+| ss, -40 C | 1.32 V | 1.57 V | 332 ps | 1.276 V |
+| ff, 125 C | 1.08 V | 1.73 V | 373 ps | 1.027 V |
+| ff, 125 C | 1.32 V | 1.57 V | 266 ps | 1.269 V |
+
+The slice decides correctly at all four. The decision time at ss, -40 C drops to 332 ps with VDD at its maximum, which confirms that VDD sets the latch's speed there.
+
+### Halved tail mirror
+
+`make study-halved` applies tests/faults/tail_mirror_halved.patch to a copy, which halves M1 and M2, and runs the decision bench at the nine points.
+
+| Corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 356 ps | 360 ps | 380 ps |
+| ss | 684 ps | 641 ps | 612 ps |
+| ff | 229 ps | 241 ps | 270 ps |
+
+Halving the tails costs 5 to 44 ps. No point where the design as drawn meets 400 ps is pushed past it, so this stimulus does not make the halved tail fail decision_time. Half the tail current halves the gain of the preamp and its full-scale swing together, so the recovery time in time constants stays the same, and the latch, which sets the decision time, sees its input a little later.
+
+### Current
+
+At ff, 125 C with the 500 MHz clock one slice draws 92.5 uA from VDDA and 73.9 uA from VDD, as the decision bench of the `signoff run` reads them through zero-volt sources in its supply lines. The trim register draws only while it shifts, 7.8 uA at TCLK 50 MHz at ff, 125 C in benches/trimreg.sp.
+
+| Share at ff, 125 C | Per slice | 31 slices |
+|---|---|---|
+| preamp tails, trim and followers, VDDA | 92.5 uA | 2.87 mA |
+| second stage and latch, VDD | 73.9 uA | 2.29 mA |
+| ladder, from the plan | | 0.20 mA |
+| bias references on VDDA, from the bench values | | 0.06 mA |
+| sum before encoder and clock tree | | 5.42 mA |
+
+Against the 6 mA row this leaves 0.58 mA for the encoder and the clock tree, which the design review measured at about 0.6 mA for the clock tree alone, and no room for the 0.5 mA margin that the budget asks. The VDD share is the one to cut: the latch takes 41.8 uA of it at ff, 125 C in its own bench at the same 1.27 V input common mode, and the second-stage tail about 33 uA. The two add to 75 uA against the 73.9 uA of the slice, which checks the VDD figure. The test test_common_mode_and_currents_match_hand_values checks the VDDA figure at tt, 27 C, 81.3 uA against a hand sum of 87.8 uA from the mirror ratios.

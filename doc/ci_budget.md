@@ -1,0 +1,14 @@
+# CI compute budget
+
+CI ends within 60 minutes on 2 cores. This table holds the CPU seconds of each bench run at tt, measured on the schematic netlists of this commit by running each deck once per point with one ngspice thread. The offset figure is the mean of three mismatch samples. The architecture's Compute budget section gives the plan that these figures are set against.
+
+| Bench | Cell | -40 C | 27 C | 125 C | Runs in `signoff run` | CPU minutes |
+|---|---|---|---|---|---|---|
+| preamp | flash5_preamp | 0.6 s | 0.3 s | 0.3 s | 9 | 0.1 |
+| offset | flash5_slice | 9.3 s | 3.2 s | 4.2 s | 9 x 20 samples | 17 |
+| decision | flash5_slice | 7.5 s | 4.2 s | 4.0 s | 9 | 0.8 |
+| pair | hbtpair | | | | 3 and 20 samples | under 0.5 |
+
+The offset bench takes 3.2 CPU seconds per sample at tt, 27 C, just over its limit of 3, and three times that at -40 C, where most operating points fall back to gmin stepping. Over the nine points it needs about 17 CPU minutes against the 9 of the plan. The decision bench stays inside its minute. The tests add about 5 CPU minutes, most of it the untrimmed offset check with 40 samples and the trim register at three corners.
+
+`.ci/run` prints the wall time of `make check` and of each configuration. On this machine a whole `signoff run signoff/flash5.toml` took 169 s of spec time on 8 cores, which comes to about 9 minutes on the 2 cores of CI.
