@@ -13,7 +13,7 @@ CONFIGS := prims flash5
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup layouts netlists build xor test tests signoff signoffs pending flash5 check clean study study-nine study-crossings study-halved study-shares
+.PHONY: all setup layouts netlists build xor rings test tests signoff signoffs pending flash5 check clean study study-nine study-crossings study-halved study-shares
 
 all: build
 
@@ -44,6 +44,11 @@ build: layouts netlists
 xor: setup
 	@echo "check: XOR of the device primitives against the SG13_dev PCells"
 	$(PY) -m annulus.checks.xor --report build/xor/report.json --pending signoff/pending
+
+rings: setup
+	@echo "check: guard rings of the built cells"
+	$(PY) -m annulus.checks.rings build/gds/flash5_preamp.gds --report build/rings/flash5_preamp.json
+	$(PY) -m annulus.checks.rings build/hbtpair.gds --report build/rings/hbtpair.json
 
 test: build
 	$(MAKE) --no-print-directory tests
@@ -76,6 +81,7 @@ check: setup
 	@status=0; \
 	$(MAKE) --no-print-directory build || status=1; \
 	$(MAKE) --no-print-directory xor || status=1; \
+	$(MAKE) --no-print-directory rings || status=1; \
 	$(MAKE) --no-print-directory tests || status=1; \
 	$(MAKE) --no-print-directory signoffs || status=1; \
 	$(MAKE) --no-print-directory pending; \

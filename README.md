@@ -7,7 +7,7 @@ annulus is a Python library of IHP SG13G2 layout primitives and the analog block
 | Command | What it does |
 |---|---|
 | `make flash5` | installs what is missing, builds flash5 and signs it off |
-| `make check` | installs, builds every layout and netlist from source, runs the XOR and the tests, runs `signoff run` on every configuration with its wall time, and prints the pending list |
+| `make check` | installs, builds every layout and netlist from source, runs the XOR, the guard ring check and the tests, runs `signoff run` on every configuration with its wall time, and prints the pending list |
 
 `.ci/run` calls `make check`. `make study` reruns the slice study of doc/flash5.md on the schematic, outside CI, and writes its results under build/study.
 
