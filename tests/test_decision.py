@@ -43,16 +43,27 @@ def test_wrong_decision_costs_a_full_period(tmp_path, slice_netlist):
     assert figures["tdec_ps"] == PERIOD_PS
 
 
-def test_threshold_outside_the_bracket_fails(tmp_path, slice_netlist):
-    print("decision: taps spread by 60 mV, past the +-50 mV bracket")
+def spread_taps(millivolts):
+    half = millivolts * 1e-3 / 2
 
     def edit(lines):
-        taps = {"Vtp ": "Vtp vtp 0 1.6175", "Vtn ": "Vtn vtn 0 1.1825"}
+        taps = {"Vtp ": f"Vtp vtp 0 {{1.5875 + {half}}}", "Vtn ": f"Vtn vtn 0 {{1.2125 - {half}}}"}
         return [taps.get(line[:4], line) for line in lines]
-    code, figures, log = decide(tmp_path, slice_netlist, "outside", edit)
+    return edit
+
+
+def test_threshold_past_the_bracket_fails(tmp_path, slice_netlist):
+    print("decision: threshold moved by 51 mV, past the +-50 mV bracket")
+    code, figures, log = decide(tmp_path, slice_netlist, "outside", spread_taps(51))
     assert code != 0
     assert "threshold outside the +-50 mV bracket" in log
     assert "tdec_ps" not in figures
+
+
+def test_threshold_just_inside_the_bracket_is_found(tmp_path, slice_netlist):
+    print("decision: threshold moved by 49 mV, inside the bracket")
+    figures = figures_of(decide(tmp_path, slice_netlist, "inside", spread_taps(49)), FIGURES)
+    assert figures["threshold_mv"] == pytest.approx(375 + 49, abs=1.0)
 
 
 def test_missing_netlist_fails(tmp_path):
