@@ -30,7 +30,7 @@ $(VENV)/.installed: pyproject.toml
 layouts: setup
 	@echo "build: layouts"
 	$(ANNULUS) prim hbt-pair --nx 2 --ring ptap -o build/hbtpair.gds
-	$(PY) -m annulus.cells flash5_preamp -o build/gds
+	$(PY) -m annulus.cells flash5_preamp flash5_dff flash5_latch -o build/gds
 
 netlists: setup
 	@echo "build: schematic netlists"
@@ -38,6 +38,8 @@ netlists: setup
 	$(XSCHEM) -o build/netlist -N flash5_preamp.spice xschem/flash5_preamp.sch
 	$(XSCHEM) -o build/netlist -N flash5_slice.spice xschem/flash5_slice.sch
 	$(XSCHEM) -o build/netlist -N flash5_trimreg.spice xschem/flash5_trimreg.sch
+	$(XSCHEM) -o build/netlist -N flash5_dff.spice xschem/flash5_dff.sch
+	$(XSCHEM) -o build/netlist -N flash5_latch.spice xschem/flash5_latch.sch
 
 build: layouts netlists
 
@@ -49,6 +51,8 @@ rings: setup
 	@echo "check: guard rings of the built cells"
 	$(PY) -m annulus.checks.rings build/gds/flash5_preamp.gds --report build/rings/flash5_preamp.json
 	$(PY) -m annulus.checks.rings build/hbtpair.gds --report build/rings/hbtpair.json
+	$(PY) -m annulus.checks.rings build/gds/flash5_dff.gds --report build/rings/flash5_dff.json
+	$(PY) -m annulus.checks.rings build/gds/flash5_latch.gds --report build/rings/flash5_latch.json
 
 test: build
 	$(MAKE) --no-print-directory tests

@@ -3,9 +3,13 @@
 from pathlib import Path
 
 from ..layout import new_layout
+from . import dff
+from . import latch
 from . import preamp
 
 CELLS = {preamp.NAME: preamp.draw}
+CELLS[dff.NAME] = dff.draw
+CELLS[latch.NAME] = latch.draw
 
 
 def write(name, folder):

@@ -1,0 +1,84 @@
+"""flash5 latch layout: GDS, port labels and device count"""
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from annulus import cells, tech
+from annulus.cells import latch
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "xschem" / "flash5_latch.sch"
+
+
+@pytest.fixture(scope="module")
+def top(tmp_path_factory):
+    path = cells.write(latch.NAME, tmp_path_factory.mktemp("latch"))
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def region(layout, cell, name):
+    index = layout.find_layer(*tech.LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def schematic_devices():
+    """Each MOS of the schematic as (kind, ng)."""
+    text = SCHEMATIC.read_text()
+    blocks = re.findall(r"^C \{sg13g2_pr/sg13_lv_([np])mos\.sym\}[^{]*\{([^}]*)\}", text, re.MULTILINE)
+    return [(kind, int(re.search(r"\bng=(\d+)", body).group(1))) for kind, body in blocks]
+
+
+def test_gds_writes(top):
+    print("latch: GDS and top cell")
+    layout, cell = top
+    assert cell.name == latch.NAME
+    assert not region(layout, cell, "GatPoly").is_empty()
+
+
+def test_every_port_is_labelled_on_its_metal(top):
+    print("latch: port labels in the top cell")
+    layout, cell = top
+    labelled = {}
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        index = layout.find_layer(*tech.LAYERS[f"{metal}.text"])
+        if index is None:
+            continue
+        shapes = region(layout, cell, metal)
+        for shape in cell.shapes(index).each():
+            if not shape.is_text():
+                continue
+            point = shape.text_dpos.to_itype(layout.dbu)
+            probe = db.Region(db.Box(point, point).enlarged(1))
+            assert not (shapes & probe).is_empty(), f"label {shape.text_string} on {metal} sits off its metal"
+            labelled[shape.text_string] = metal
+    assert sorted(labelled) == sorted(latch.PORTS)
+
+
+def test_ports_follow_the_schematic():
+    print("latch: port list against xschem/flash5_latch.sch")
+    pins = re.findall(r"^C \{(?:ipin|opin|iopin)\.sym\}.*lab=(\w+)\}", SCHEMATIC.read_text(), re.MULTILINE)
+    assert pins == list(latch.PORTS)
+
+
+def test_device_count_by_gate_regions(top):
+    print("latch: gate regions against the schematic")
+    layout, cell = top
+    devices = schematic_devices()
+    assert len(devices) == 24
+    activ = region(layout, cell, "Activ")
+    poly = region(layout, cell, "GatPoly").merged()
+    implant = region(layout, cell, "pSD")
+
+    # Count fingers as channels, devices as gate polygons that cross diffusion
+    channels = (poly & activ).merged()
+    gates = poly.interacting(activ)
+    assert channels.count() == sum(ng for _, ng in devices)
+    assert gates.count() == len(devices)
+    assert gates.interacting(implant).count() == sum(1 for kind, _ in devices if kind == "p")
