@@ -30,7 +30,7 @@ $(VENV)/.installed: pyproject.toml
 layouts: setup
 	@echo "build: layouts"
 	$(ANNULUS) prim hbt-pair --nx 2 --ring ptap -o build/hbtpair.gds
-	$(PY) -m annulus.cells flash5_preamp flash5_dff flash5_latch -o build/gds
+	$(PY) -m annulus.cells flash5_preamp flash5_dff flash5_latch flash5_trimreg -o build/gds
 
 netlists: setup
 	@echo "build: schematic netlists"
@@ -53,6 +53,7 @@ rings: setup
 	$(PY) -m annulus.checks.rings build/hbtpair.gds --report build/rings/hbtpair.json
 	$(PY) -m annulus.checks.rings build/gds/flash5_dff.gds --report build/rings/flash5_dff.json
 	$(PY) -m annulus.checks.rings build/gds/flash5_latch.gds --report build/rings/flash5_latch.json
+	$(PY) -m annulus.checks.rings build/gds/flash5_trimreg.gds --report build/rings/flash5_trimreg.json
 
 test: build
 	$(MAKE) --no-print-directory tests

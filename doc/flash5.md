@@ -175,3 +175,15 @@ At ff, 125 C with the 500 MHz clock one slice draws 92.5 uA from VDDA and 73.9 u
 | sum before encoder and clock tree | | 5.42 mA |
 
 Against the 6 mA row this leaves 0.58 mA for the encoder and the clock tree, which the design review measured at about 0.6 mA for the clock tree alone, and no room for the 0.5 mA margin that the budget asks. The VDD share is the one to cut: the latch takes 41.8 uA of it at ff, 125 C in its own bench at the same 1.27 V input common mode, and the second-stage tail about 33 uA. The two add to 75 uA against the 73.9 uA of the slice, which checks the VDD figure. The test test_common_mode_and_currents_match_hand_values checks the VDDA figure at tt, 27 C, 81.3 uA against a hand sum of 87.8 uA from the mirror ratios.
+
+## Layouts of the slice cells
+
+The latch, the flip-flop and the trim register are drawn from the project's MOS primitives and signed off as cells of signoff/flash5.toml with R+C extraction. In each the NMOS devices stand in a row inside a ptap ring tied to VSS and the PMOS devices in a row above inside an ntap ring tied to VDD, with one Metal3 track per signal net between the rows. The guard ring check of `make check` finds every device of the three cells inside a closed ring tied to its supply.
+
+| Cell | Size | Devices | Layout notes |
+|---|---|---|---|
+| flash5_latch | 33.15 x 15.85 um | 24 | input pair M2, M3 and the cross-coupled pairs mirrored about the cell's axis |
+| flash5_dff | 28.16 x 8.59 um | 24 | D on Metal2 at the left edge and Q at the right edge at the same height, so that copies abut into a chain |
+| flash5_trimreg | 144.76 x 8.59 um | 122 | five abutted flash5_dff and the TDOUT inverter in rings of its own |
+
+The rest of the slice, from the preamp to the second stage, is not laid out yet, so the slice rows are still held on the schematic.
