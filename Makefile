@@ -30,7 +30,7 @@ $(VENV)/.installed: pyproject.toml
 layouts: setup
 	@echo "build: layouts"
 	$(ANNULUS) prim hbt-pair --nx 2 --ring ptap -o build/hbtpair.gds
-	$(PY) -m annulus.cells flash5_preamp flash5_dff flash5_latch flash5_trimreg -o build/gds
+	$(PY) -m annulus.cells flash5_preamp flash5_dff flash5_latch flash5_trimreg flash5_slice -o build/gds
 
 netlists: setup
 	@echo "build: schematic netlists"
@@ -54,6 +54,7 @@ rings: setup
 	$(PY) -m annulus.checks.rings build/gds/flash5_dff.gds --report build/rings/flash5_dff.json
 	$(PY) -m annulus.checks.rings build/gds/flash5_latch.gds --report build/rings/flash5_latch.json
 	$(PY) -m annulus.checks.rings build/gds/flash5_trimreg.gds --report build/rings/flash5_trimreg.json
+	$(PY) -m annulus.checks.rings build/gds/flash5_slice.gds --report build/rings/flash5_slice.json
 
 test: build
 	$(MAKE) --no-print-directory tests

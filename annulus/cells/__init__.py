@@ -6,12 +6,14 @@ from ..layout import new_layout
 from . import dff
 from . import latch
 from . import preamp
+from . import slice
 from . import trimreg
 
 CELLS = {preamp.NAME: preamp.draw}
 CELLS[dff.NAME] = dff.draw
 CELLS[latch.NAME] = latch.draw
 CELLS[trimreg.NAME] = trimreg.draw
+CELLS[slice.NAME] = slice.draw
 
 
 def write(name, folder):

@@ -185,5 +185,8 @@ The latch, the flip-flop and the trim register are drawn from the project's MOS 
 | flash5_latch | 33.15 x 15.85 um | 24 | input pair M2, M3 and the cross-coupled pairs mirrored about the cell's axis |
 | flash5_dff | 28.16 x 8.59 um | 24 | D on Metal2 at the left edge and Q at the right edge at the same height, so that copies abut into a chain |
 | flash5_trimreg | 144.76 x 8.59 um | 122 | five abutted flash5_dff and the TDOUT inverter in rings of its own |
+| flash5_slice | 110.30 x 65.91 um | 62 and 6 npn13G2 | front end in its own rings, with flash5_latch placed as a cell |
 
-The rest of the slice, from the preamp to the second stage, is not laid out yet, so the slice rows are still held on the schematic.
+The whole slice, flash5_slice, is drawn as well: the six npn13G2 in one ptap ring, the tails with their cascodes, the second stage, the loads, the sg13_hv_nmos switches and the trim units each in rings of their own, and the latch placed beside the second stage. It measures 110.30 x 65.91 um, and the long 16-finger MSB trim unit sets its width. In a separate sign-off run of that cell alone it passed DRC (6.4 s), LVS (62 devices and 23 ports, 0.9 s) and R+C extraction (2.3 s), and the guard ring check of `make check` passes on it.
+
+It is not yet a laid-out cell of signoff/flash5.toml, so the slice rows are still held on the schematic. One `signoff run` with it in the configuration showed two problems. The decision bench on the extracted netlist scored 2000 ps, a wrong or missing decision, at all nine points, and the offset row took 994 s of spec time on 8 cores, with one sample at ss, 27 C that did not converge. The first needs its cause found before the extracted rows mean anything, and the second would take CI past its 60 minutes on 2 cores.
