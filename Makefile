@@ -49,12 +49,10 @@ xor: setup
 
 rings: setup
 	@echo "check: guard rings of the built cells"
-	$(PY) -m annulus.checks.rings build/gds/flash5_preamp.gds --report build/rings/flash5_preamp.json
 	$(PY) -m annulus.checks.rings build/hbtpair.gds --report build/rings/hbtpair.json
-	$(PY) -m annulus.checks.rings build/gds/flash5_dff.gds --report build/rings/flash5_dff.json
-	$(PY) -m annulus.checks.rings build/gds/flash5_latch.gds --report build/rings/flash5_latch.json
-	$(PY) -m annulus.checks.rings build/gds/flash5_trimreg.gds --report build/rings/flash5_trimreg.json
-	$(PY) -m annulus.checks.rings build/gds/flash5_slice.gds --report build/rings/flash5_slice.json
+	for cell in flash5_preamp flash5_dff flash5_latch flash5_trimreg flash5_slice; do \
+	  $(PY) -m annulus.checks.rings build/gds/$$cell.gds --report build/rings/$$cell.json || exit 1; \
+	done
 
 test: build
 	$(MAKE) --no-print-directory tests

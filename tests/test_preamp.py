@@ -1,9 +1,6 @@
 """flash5 preamp core: layout, routing helpers and the gain against gm x RL"""
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -14,6 +11,7 @@ from annulus.cells import preamp
 from annulus.layout import new_layout
 from annulus.prims import rppd
 from annulus.route import wire
+from annulus.spice import netlist, run
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
@@ -69,29 +67,10 @@ def test_diagonal_wire_is_refused():
         wire(cell, "Metal2", [(0, 0), (1, 1)], 0.3)
 
 
-def netlist(folder):
-    """Netlist the schematic as the Makefile does."""
-    xschemrc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
-    assert shutil.which("xschem"), "xschem is not on PATH"
-    assert xschemrc.exists(), f"no {xschemrc}"
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc),
-               "--tcl", "set top_is_subckt 1; set undo_type memory",
-               "-o", str(folder), "-N", "flash5_preamp.spice", str(ROOT / "xschem" / "flash5_preamp.sch")]
-    subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120, check=True)
-    path = folder / "flash5_preamp.spice"
-    assert path.exists(), "xschem wrote no netlist"
-    return path
-
-
 def simulate(folder, body):
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(pdk / ".spiceinit", folder / ".spiceinit")
-    deck = folder / "preamp_tt.sp"
-    deck.write_text(body)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
-    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
-    return {name: float(value) for name, value in figures.items() if re.fullmatch(r"[-+0-9.eE]+", value)}, result
+    code, figures, log = run(folder, "preamp_tt", body.splitlines())
+    assert code == 0, log[-2000:]
+    return figures, log
 
 
 def test_gain_at_threshold_matches_gm_times_rl(tmp_path):
@@ -99,9 +78,9 @@ def test_gain_at_threshold_matches_gm_times_rl(tmp_path):
     bench = (ROOT / "benches" / "preamp.sp").read_text().splitlines()
     body = "\n".join([bench[0], ".param vdda=1.65", ".temp 27",
                       ".lib cornerMOSlv.lib mos_tt", ".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ",
-                      f".include {netlist(tmp_path)}"] + bench[1:]) + "\n"
+                      f".include {netlist(tmp_path, 'flash5_preamp')}"] + bench[1:]) + "\n"
     figures, result = simulate(tmp_path, body)
-    assert {"icoll_ua", "gain_vv"} <= set(figures), result.stdout[-2000:] + result.stderr[-2000:]
+    assert {"icoll_ua", "gain_vv"} <= set(figures), result[-2000:]
 
     # Take gm of one device at a quarter of both tails, and RL from the rppd sheet and heads
     thermal = BOLTZMANN_OVER_CHARGE * (27 + 273.15)
@@ -122,7 +101,7 @@ def test_gain_figure_keeps_its_sign(tmp_path):
                line.replace("ac -0.5", "ac 0.5") if line.startswith("Vinn") else line for line in bench]
     assert swapped != bench
     body = "\n".join([swapped[0], ".param vdda=1.65", ".lib cornerMOSlv.lib mos_tt", ".lib cornerHBT.lib hbt_typ",
-                      ".lib cornerRES.lib res_typ", f".include {netlist(tmp_path)}"] + swapped[1:]) + "\n"
+                      ".lib cornerRES.lib res_typ", f".include {netlist(tmp_path, 'flash5_preamp')}"] + swapped[1:]) + "\n"
     figures, result = simulate(tmp_path, body)
-    assert "gain_vv" in figures, result.stdout[-2000:]
+    assert "gain_vv" in figures, result[-2000:]
     assert figures["gain_vv"] < 0

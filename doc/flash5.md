@@ -123,7 +123,7 @@ The decision bench finds the threshold with the clock held low, then steps the i
 | ss | 640 ps | 612 ps | 594 ps |
 | ff | 224 ps | 236 ps | 265 ps |
 
-decision_time holds at tt and ff and misses at ss, where it is listed in signoff/pending. The latch sets the ss figure. Its own bench, benches/latch.sp, takes 493 ps at ss, -40 C for a clean 10 mV input, and even 300 mV needs over 300 ps there, because Vtn + |Vtp| is about 1.2 V at VDD 1.08 V and the cross-coupled pair starts slowly near mid-rail. The downward decision is the slower one because Q falls only after QB has risen in the NAND hold latch.
+decision_time holds at tt and ff and misses at ss, where it is listed in signoff/pending. The latch sets the ss figure. Its own bench, benches/latch.sp, takes 493 ps at ss, -40 C for a clean 10 mV input at 0.70 V common mode, in the listed miss test_clock_to_q_at_slow_cold_corner. Near that corner Vtn + |Vtp| comes close to VDD 1.08 V, so the cross-coupled pair starts slowly near mid-rail whatever the input. The downward decision is the slower one because Q falls only after QB has risen in the NAND hold latch.
 
 Three attempts at the front end moved the ss, -40 C figure by 15 ps at most. They were run on edited copies of the slice netlist at ss -40 C, tt 27 C and ff 125 C during the study, and the copies are not kept in the repository. A tail of 1.5 times the current gave 527 and 612 ps for the two polarities, twice the second-stage load resistance gave 640 and 607 ps, and twice the second-stage current at half the load gave 530 and 631 ps, against 541 and 629 ps for the design as drawn. The follower sinks were cut from 1.6 um to 1.0 um in the same study, which saved 10 uA of VDDA per slice and did not move the decision time.
 
@@ -164,7 +164,7 @@ Halving the tails costs 5 to 44 ps. No point where the design as drawn meets 400
 
 ### Current
 
-At ff, 125 C with the 500 MHz clock one slice draws 92.5 uA from VDDA and 73.9 uA from VDD, as the decision bench of the `signoff run` reads them through zero-volt sources in its supply lines. The trim register draws only while it shifts, 7.8 uA at TCLK 50 MHz at ff, 125 C in benches/trimreg.sp.
+At ff, 125 C with the 500 MHz clock one slice draws 92.5 uA from VDDA and 73.9 uA from VDD, as the decision bench of the `signoff run` reads them through zero-volt sources in its supply lines. The trim register draws only while it shifts, 7.8 uA at TCLK 50 MHz at ff, 125 C, as benches/trimreg.sp prints idd_ua in the ff case of tests/test_trimreg.py.
 
 | Share at ff, 125 C | Per slice | 31 slices |
 |---|---|---|
@@ -174,7 +174,7 @@ At ff, 125 C with the 500 MHz clock one slice draws 92.5 uA from VDDA and 73.9 u
 | bias references on VDDA, from the bench values | | 0.06 mA |
 | sum before encoder and clock tree | | 5.42 mA |
 
-Against the 6 mA row this leaves 0.58 mA for the encoder and the clock tree, which the design review measured at about 0.6 mA for the clock tree alone, and no room for the 0.5 mA margin that the budget asks. The VDD share is the one to cut: the latch takes 41.8 uA of it at ff, 125 C in its own bench at the same 1.27 V input common mode, and the second-stage tail about 33 uA. The two add to 75 uA against the 73.9 uA of the slice, which checks the VDD figure. The test test_common_mode_and_currents_match_hand_values checks the VDDA figure at tt, 27 C, 81.3 uA against a hand sum of 87.8 uA from the mirror ratios.
+Against the 6 mA row this leaves 0.58 mA for the encoder and the clock tree, which the design review measured at about 0.6 mA for the clock tree alone, and no room for the 0.5 mA margin that the budget asks. The VDD share is the one to cut: the latch takes 41.8 uA of it at ff, 125 C in one run of benches/latch.sp by hand at VDD 1.32 V, 1.27 V input common mode and 10 mV, which is not kept as a test, and the second-stage tail carries a copy of the 30 uA reference. The two add to about 72 uA against the 73.9 uA of the slice, which checks the VDD figure. The test test_common_mode_and_currents_match_hand_values checks the VDDA figure at tt, 27 C, 81.3 uA against a hand sum of 87.8 uA from the mirror ratios.
 
 ## Layouts of the slice cells
 
