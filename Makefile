@@ -13,7 +13,7 @@ CONFIGS := prims flash5
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup layouts netlists build xor rings test tests signoff signoffs pending flash5 check clean study study-nine study-crossings study-halved study-shares
+.PHONY: all setup layouts netlists build xor rings shields test tests signoff signoffs pending flash5 check clean study study-nine study-crossings study-halved study-shares
 
 all: build
 
@@ -53,6 +53,14 @@ rings: setup
 	for cell in flash5_preamp flash5_dff flash5_latch flash5_trimreg flash5_slice; do \
 	  $(PY) -m annulus.checks.rings build/gds/$$cell.gds --report build/rings/$$cell.json || exit 1; \
 	done
+
+# The ladder GDS files come from the ladder builds, so check does not call this target yet
+shields: setup
+	@echo "check: shields under the ladder tap routes"
+	$(PY) -m annulus.checks.shields build/rppdladder.gds --nets 'TAP*' --expect 31 --route m3 --shield m2 \
+	  --ground VSS --report build/shields/rppdladder.json
+	$(PY) -m annulus.checks.shields build/gds/flash5_ladder.gds --nets 'TAP*' --expect 31 --route m3 --shield m2 \
+	  --ground VSS --report build/shields/flash5_ladder.json
 
 test: build
 	$(MAKE) --no-print-directory tests
