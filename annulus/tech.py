@@ -63,7 +63,7 @@ METALS = {
     "tm1": ("TopMetal1", "TopMetal1.pin", "TopMetal1.text"),
 }
 
-# Rule values in um, keyed by their names in the SG13G2 layout rules
+# Rule values in um, and in um2 for the area rules Mim.f and Mim.g, keyed by their names in the SG13G2 layout rules
 RULES = {
     "Act.a": 0.15,
     "Act.b": 0.21,
@@ -101,6 +101,9 @@ RULES = {
     "Mim.b": 0.60,
     "Mim.c": 0.60,
     "Mim.d": 0.36,
+    "Mim.e": 0.60,
+    "Mim.f": 1.30,
+    "Mim.g": 5625.0,
     "pSD.a": 0.31,
     "pSD.c1": 0.03,
     "pSD.d": 0.18,

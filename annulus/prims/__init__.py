@@ -31,6 +31,7 @@ DEVICES = {
     "pmos": Device("pmos", "pmos", "pmos", "pmos"),
     "nmos_hv": Device("nmos_hv", "nmos_hv", "nmos_hv", "nmosHV"),
     "rppd": Device("rppd", "rppd", "rppd", "rppd"),
+    "cmim": Device("cmim", "cmim", "cmim", "cmim"),
     "ptap": Device("ptap", "tap", "ptap", "ptap1"),
     "ntap": Device("ntap", "ntap", "ntap", "ntap1"),
 }
