@@ -30,7 +30,7 @@ $(VENV)/.installed: pyproject.toml
 layouts: setup
 	@echo "build: layouts"
 	$(ANNULUS) prim hbt-pair --nx 2 --ring ptap -o build/hbtpair.gds
-	$(PY) -m annulus.cells flash5_preamp flash5_dff flash5_latch flash5_trimreg flash5_slice -o build/gds
+	$(PY) -m annulus.cells flash5_preamp flash5_dff flash5_latch flash5_trimreg flash5_slice flash5_ladder -o build/gds
 
 netlists: setup
 	@echo "build: schematic netlists"
@@ -40,6 +40,7 @@ netlists: setup
 	$(XSCHEM) -o build/netlist -N flash5_trimreg.spice xschem/flash5_trimreg.sch
 	$(XSCHEM) -o build/netlist -N flash5_dff.spice xschem/flash5_dff.sch
 	$(XSCHEM) -o build/netlist -N flash5_latch.spice xschem/flash5_latch.sch
+	$(XSCHEM) -o build/netlist -N flash5_ladder.spice xschem/flash5_ladder.sch
 
 build: layouts netlists
 
@@ -54,7 +55,6 @@ rings: setup
 	  $(PY) -m annulus.checks.rings build/gds/$$cell.gds --report build/rings/$$cell.json || exit 1; \
 	done
 
-# The ladder GDS files come from the ladder builds, so check does not call this target yet
 shields: setup
 	@echo "check: shields under the ladder tap routes"
 	$(PY) -m annulus.checks.shields build/rppdladder.gds --nets 'TAP*' --expect 31 --route m3 --shield m2 \
@@ -94,6 +94,7 @@ check: setup
 	$(MAKE) --no-print-directory build || status=1; \
 	$(MAKE) --no-print-directory xor || status=1; \
 	$(MAKE) --no-print-directory rings || status=1; \
+	$(MAKE) --no-print-directory shields || status=1; \
 	$(MAKE) --no-print-directory tests || status=1; \
 	$(MAKE) --no-print-directory signoffs || status=1; \
 	$(MAKE) --no-print-directory pending; \

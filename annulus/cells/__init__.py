@@ -4,6 +4,7 @@ from pathlib import Path
 
 from ..layout import new_layout
 from . import dff
+from . import ladder
 from . import latch
 from . import preamp
 from . import slice
@@ -14,6 +15,7 @@ CELLS[dff.NAME] = dff.draw
 CELLS[latch.NAME] = latch.draw
 CELLS[trimreg.NAME] = trimreg.draw
 CELLS[slice.NAME] = slice.draw
+CELLS[ladder.NAME] = ladder.draw
 
 
 def write(name, folder):

@@ -1,0 +1,133 @@
+"""flash5 ladder: schematic, floor plan and port labels"""
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from annulus import tech
+from annulus.cells import generate, ladder
+from annulus.layout import ParameterError, new_layout
+from annulus.prims.cmim import capacitance
+from annulus.prims.rppd import resistance
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "xschem" / "flash5_ladder.sch"
+PITCH = 30.0
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    print(f"ladder: drawing flash5_ladder at a {PITCH:g} um pitch")
+    layout = new_layout()
+    result = ladder.draw(layout, pitch=PITCH)
+    return layout, result
+
+
+def labels(layout, cell, name):
+    index = layout.find_layer(*tech.LAYERS[name])
+    found = {}
+    for shape in cell.shapes(index).each():
+        if shape.is_text():
+            found[shape.text.string] = (shape.text.x * layout.dbu, shape.text.y * layout.dbu)
+    return found
+
+
+def instances(cell, prefix):
+    return sum(1 for instance in cell.each_inst() if instance.cell.name.startswith(prefix))
+
+
+def test_committed_schematic_is_the_generated_one(tmp_path):
+    print("ladder: regenerating the schematic and comparing it with the committed file")
+    assert generate.main([ladder.NAME, "-o", str(tmp_path)]) == 0
+    assert (tmp_path / "flash5_ladder.sch").read_text() == SCHEMATIC.read_text()
+
+
+def test_unknown_generated_schematic_fails(tmp_path):
+    print("ladder: asking the generator for a schematic it does not write")
+    assert generate.main(["flash5_noladder", "-o", str(tmp_path)]) == 2
+
+
+def test_folded_order_pairs_taps_k_and_32_minus_k():
+    print("ladder: segment ends and rows of the folded order")
+    assert ladder.segment_ends(1) == (0, 1)
+    assert ladder.segment_ends(16) == (15, 16)
+    assert ladder.segment_ends(17) == (17, 16)
+    assert ladder.segment_ends(32) == (32, 31)
+    for tap in range(1, 16):
+        assert ladder.row_of(tap) == ladder.row_of(32 - tap) == tap
+    assert ladder.tap_net(0) == "VRN" and ladder.tap_net(32) == "VRP" and ladder.tap_net(16) == "TAP16"
+
+
+def test_segments_add_to_the_planned_two_kilohm():
+    total = ladder.SEGMENTS * resistance(ladder.SEGMENT_WIDTH, ladder.SEGMENT_LENGTH)
+    print(f"ladder: {ladder.SEGMENTS} segments give {total:.1f} ohm")
+    assert total == pytest.approx(2000.0, rel=0.01)
+
+
+def test_decoupling_capacitor_is_a_quarter_picofarad():
+    # Hand value: 1.5 fF/um2 over (w + 0.01 um) x (l + 0.01 um), plus 40 aF/um of perimeter
+    hand = 1.5e-15 * 10.01 * 16.51 + 2 * 40e-18 * (10.01 + 16.51)
+    print(f"ladder: decoupling capacitor {capacitance(ladder.CAP_WIDTH, ladder.CAP_LENGTH) * 1e15:.1f} fF, "
+          f"hand value {hand * 1e15:.1f} fF")
+    assert capacitance(ladder.CAP_WIDTH, ladder.CAP_LENGTH) == pytest.approx(hand, rel=0.01)
+
+
+def test_every_device_is_placed(drawn):
+    layout, result = drawn
+    print("ladder: counting segments and capacitors")
+    assert instances(result.cell, "rppd") == ladder.SEGMENTS
+    assert instances(result.cell, "cmim") == ladder.SEGMENTS - 1
+
+
+def test_taps_meet_their_rows_at_both_edges(drawn):
+    layout, result = drawn
+    print("ladder: tap labels on Metal3 at the left edge, one row per pair")
+    found = labels(layout, result.cell, "Metal3.text")
+    for tap in range(1, 16):
+        x, y = found[f"TAP{tap}"]
+        assert x == pytest.approx(ladder.LINE / 2)
+        assert y == pytest.approx(tap * PITCH)
+        assert found[f"TAP{32 - tap}"][1] == pytest.approx(tap * PITCH + ladder.OFFSET)
+
+    # Check that every tap line reaches the right edge too
+    width = result.cell.dbbox().right
+    metal3 = db.Region(result.cell.begin_shapes_rec(layout.find_layer(*tech.LAYERS["Metal3"])))
+    for tap in range(1, 32):
+        y = found[f"TAP{tap}"][1]
+        probe = db.Box(round((width - 1.0) / layout.dbu), round(y / layout.dbu) - 1,
+                       round((width - 0.9) / layout.dbu), round(y / layout.dbu) + 1)
+        assert not (metal3 & db.Region(probe)).is_empty(), f"TAP{tap} does not reach the right edge"
+
+
+def test_ends_and_ground_are_labelled(drawn):
+    layout, result = drawn
+    print("ladder: VRN, VRP and VSS labels")
+    metal3 = labels(layout, result.cell, "Metal3.text")
+    assert metal3["VRN"][0] < metal3["VRP"][0]
+    assert "VSS" in labels(layout, result.cell, "Metal2.text")
+    assert sorted(metal3) == sorted(name for name in ladder.ports() if name != "VSS")
+
+
+def test_pitch_just_under_the_least_is_refused():
+    pitch = round(ladder.PITCH_MIN - 0.01, 2)
+    print(f"ladder: pitch {pitch:g} um, just under {ladder.PITCH_MIN:g} um")
+    with pytest.raises(ParameterError, match="under the least"):
+        ladder.draw(new_layout(), pitch=pitch)
+
+
+def test_pitch_off_the_grid_is_refused():
+    print("ladder: pitch off the 10 nm grid")
+    with pytest.raises(ParameterError, match="off the"):
+        ladder.draw(new_layout(), pitch=30.005)
+
+
+def test_default_pitch_is_the_slice_height():
+    print("ladder: default pitch against the drawn slice")
+    layout = new_layout()
+    from annulus.cells import slice
+
+    slice.draw(layout)
+    height = layout.top_cells()[0].dbbox().height()
+    pitch = ladder.slice_pitch()
+    assert height <= pitch < height + 0.01 + 1e-9
