@@ -22,6 +22,12 @@ def prim_hbt_pair(args):
     write(Path(args.output), nx=args.nx, ring=args.ring)
 
 
+def prim_cmim_array(args):
+    from .prims.cmim_array import parse_units, write
+
+    write(Path(args.output), units=parse_units(args.units), centroid=args.centroid, dummies=args.dummies)
+
+
 def build_parser():
     parser = Parser(prog="annulus", description="SG13G2 layout primitives and the flash5 blocks")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -34,6 +40,13 @@ def build_parser():
     pair.add_argument("--ring", default="ptap", help="guard ring kind: ptap")
     pair.add_argument("-o", "--output", default="build/hbtpair.gds", help="GDS file; the netlist goes beside it")
     pair.set_defaults(run=prim_hbt_pair)
+
+    array = prims.add_parser("cmim-array", help="cap_cmim array in two halves with a ring of dummies, with its netlist")
+    array.add_argument("--units", default="4x4", help="active units as COLUMNSxROWS")
+    array.add_argument("--centroid", action="store_true", help="common-centroid halves; otherwise side by side")
+    array.add_argument("--dummies", type=int, default=1, help="rings of dummy units round the active ones")
+    array.add_argument("-o", "--output", default="build/cmimarray.gds", help="GDS file; the netlist goes beside it")
+    array.set_defaults(run=prim_cmim_array)
     return parser
 
 

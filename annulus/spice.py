@@ -12,10 +12,11 @@ LIBS = PDK_ROOT / "ihp-sg13g2" / "libs.tech"
 
 # Model sections, supplies and the matching corner names of signoff/flash5.limits.toml
 CORNERS = {
-    "tt": {"mos": "mos_tt", "hbt": "hbt_typ", "res": "res_typ", "vdda": 1.65, "vdd": 1.2},
-    "ss": {"mos": "mos_ss", "hbt": "hbt_wcs", "res": "res_wcs", "vdda": 1.57, "vdd": 1.08},
-    "ff": {"mos": "mos_ff", "hbt": "hbt_bcs", "res": "res_bcs", "vdda": 1.73, "vdd": 1.32},
+    "tt": {"mos": "mos_tt", "hbt": "hbt_typ", "res": "res_typ", "cap": "cap_typ", "vdda": 1.65, "vdd": 1.2},
+    "ss": {"mos": "mos_ss", "hbt": "hbt_wcs", "res": "res_wcs", "cap": "cap_wcs", "vdda": 1.57, "vdd": 1.08},
+    "ff": {"mos": "mos_ff", "hbt": "hbt_bcs", "res": "res_bcs", "cap": "cap_bcs", "vdda": 1.73, "vdd": 1.32},
 }
+CLASSES = ("mos", "hbt", "res", "cap")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -41,11 +42,11 @@ def netlist(folder, cell):
 def header(corner, temp, netlists, mismatch=False):
     """Lines that signoff would add in front of a deck: parameters, temperature, models and cells.
 
-    mismatch is False, True for every device class, or a collection of the classes mos, hbt and res.
+    mismatch is False, True for every device class, or a collection of the classes mos, hbt, res and cap.
     """
     settings = CORNERS[corner]
-    classes = {"mos", "hbt", "res"} if mismatch is True else set(mismatch or ())
-    unknown = classes - {"mos", "hbt", "res"}
+    classes = set(CLASSES) if mismatch is True else set(mismatch or ())
+    unknown = classes - set(CLASSES)
     if unknown:
         raise ValueError(f"unknown device classes {sorted(unknown)}")
 
@@ -54,7 +55,8 @@ def header(corner, temp, netlists, mismatch=False):
 
     lines = [f".param vdda={settings['vdda']} vdd={settings['vdd']}", f".temp {temp}",
              f".lib cornerMOSlv.lib {section('mos')}", f".lib cornerMOShv.lib {section('mos')}",
-             f".lib cornerHBT.lib {section('hbt')}", f".lib cornerRES.lib {section('res')}"]
+             f".lib cornerHBT.lib {section('hbt')}", f".lib cornerRES.lib {section('res')}",
+             f".lib cornerCAP.lib {section('cap')}"]
     if classes:
         lines.append(".param mm_ok=1")
     return lines + [f".include {path}" for path in netlists]

@@ -19,6 +19,7 @@ def test_one_class_mismatched_leaves_the_others_nominal():
     assert ".lib cornerHBT.lib hbt_wcs_mismatch" in lines
     assert ".lib cornerMOSlv.lib mos_ss" in lines
     assert ".lib cornerRES.lib res_wcs" in lines
+    assert ".lib cornerCAP.lib cap_wcs" in lines
     assert ".param mm_ok=1" in lines
 
 
@@ -26,7 +27,7 @@ def test_every_class_mismatched():
     print("spice: ff header with every class mismatched")
     lines = header("ff", 125, [], mismatch=True)
     for line in (".lib cornerMOSlv.lib mos_ff_mismatch", ".lib cornerHBT.lib hbt_bcs_mismatch",
-                 ".lib cornerRES.lib res_bcs_mismatch"):
+                 ".lib cornerRES.lib res_bcs_mismatch", ".lib cornerCAP.lib cap_bcs_mismatch"):
         assert line in lines
 
 
