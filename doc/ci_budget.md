@@ -8,7 +8,10 @@ CI ends within 60 minutes on 2 cores. This table holds the CPU seconds of each b
 | offset | flash5_slice | 9.3 s | 3.2 s | 4.2 s | 9 x 20 samples | 17 |
 | decision | flash5_slice | 7.5 s | 4.2 s | 4.0 s | 9 | 0.8 |
 | pair | hbtpair | | | | 3 and 20 samples | under 0.5 |
+| cmim_array | cmimarray | | 0.2 s | | 3 and 20 samples | under 0.5 |
 
 The offset bench takes 3.2 CPU seconds per sample at tt, 27 C, just over its limit of 3, and three times that at -40 C, where most operating points fall back to gmin stepping. Over the nine points it needs about 17 CPU minutes against the 9 of the plan. The decision bench stays inside its minute. The tests add about 5 CPU minutes, most of it the untrimmed offset check with 40 samples and the trim register at three corners.
+
+The cmim_array figure comes from the extracted netlist instead, because the wiring that extraction adds is part of what that bench measures. It is the CPU time of `ngspice -b run.sp` in the tt folder that `signoff sim signoff/prims.toml cmim_array --corner tt` left at commit 89ad421, 0.15 to 0.22 s over three runs. At the same commit, DRC, LVS and extraction of cmimarray took 12 CPU seconds in `signoff run` on a configuration holding that cell alone, and tests/test_prim_cmim.py and tests/test_prim_cmim_array.py took 4.4 CPU seconds together.
 
 `.ci/run` prints the wall time of `make check` and of each configuration. On this machine a whole `signoff run signoff/flash5.toml` took 169 s of spec time on 8 cores, which comes to about 9 minutes on the 2 cores of CI.
