@@ -13,7 +13,7 @@ from annulus import tech
 from annulus.cli import main
 from annulus.layout import ParameterError, new_layout
 from annulus.prims import cmim, cmim_array
-from annulus.spice import bench, figures_of
+from annulus.spice import RunFailed, bench, figures_of
 
 
 def shapes(cell, name):
@@ -102,6 +102,20 @@ def test_dummies_are_shorted_to_the_bottom_plate():
     assert dummies.interacting(shapes(cell, "TopVia1")).count() == 20
     assert dummies.interacting(dielectric).count() == 20
     assert shapes(cell, "Metal5").merged().count() == 1
+
+
+@pytest.mark.parametrize("w, l", [(10.0, 10.0), (40.0, 25.0), (2.4, 2.4), (3.2, 5.005)])
+def test_spacing_of_units_and_tracks(w, l):
+    print(f"cmim-array: Mim.b, TM1.a and TM1.b with {w} x {l} um units")
+    layout, drawn = draw(units=(2, 2), centroid=True, dummies=1, w=w, l=l)
+    cell = drawn.cell
+
+    def nm(name):
+        return round(tech.RULES[name] / tech.DBU)
+
+    assert shapes(cell, "MIM").space_check(nm("Mim.b")).is_empty()
+    assert shapes(cell, "TopMetal1").merged().space_check(nm("TM1.b")).is_empty()
+    assert shapes(cell, "TopMetal1").merged().width_check(nm("TM1.a")).is_empty()
 
 
 def test_ports_are_labelled_on_their_metal():
@@ -268,3 +282,23 @@ def test_bench_ratio_sigma_matches_the_mismatch_model(schematic):
     print(f"bench: sigma {sigma:.4f} %, hand {hand:.4f} %")
     assert len(set(values)) == samples
     assert sigma == pytest.approx(hand, rel=0.3)
+
+
+def test_bench_sign_follows_the_larger_half(schematic, tmp_path):
+    print("bench: one A unit 11 um wide gives C_A / C_B - 1 of +1.24 %")
+    text = (schematic / "cmimarray.spice").read_text()
+    wide = tmp_path / "cmimarray.spice"
+    wide.write_text(text.replace("XA1 A BOT cap_cmim w=10u", "XA1 A BOT cap_cmim w=11u", 1))
+    figures = figures_of(bench(tmp_path, "cmim_wide", "cmim_array.sp", netlists=[wide]), ["ratio_error_pct"])
+
+    # Take the model's plain area and perimeter terms: 151.6 fF a unit, 166.68 fF for 11 x 10 um
+    hand = (7 * 151.6 + 166.68) / (8 * 151.6) - 1
+    assert figures["ratio_error_pct"] == pytest.approx(hand * 100, rel=0.01)
+
+
+def test_bench_without_the_cell_fails(tmp_path):
+    print("bench: a netlist without cmimarray must fail")
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no cells\n")
+    with pytest.raises(RunFailed):
+        figures_of(bench(tmp_path, "cmim_empty", "cmim_array.sp", netlists=[empty]), ["ratio_error_pct"])
