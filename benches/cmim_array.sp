@@ -9,7 +9,7 @@ X1 a b bot cmimarray
 
 .control
 ac lin 1 1meg 1meg
-* Each half's capacitance from the current its top plates draw
+* Take each half's capacitance from the current into its top plates
 let c_a = mag(i(va)) / (2 * pi * frequency)
 let c_b = mag(i(vb)) / (2 * pi * frequency)
 let c_a_pf = real(c_a) * 1e12
