@@ -30,6 +30,7 @@ $(VENV)/.installed: pyproject.toml
 layouts: setup
 	@echo "build: layouts"
 	$(ANNULUS) prim hbt-pair --nx 2 --ring ptap -o build/hbtpair.gds
+	$(ANNULUS) prim rppd-ladder --taps 32 --shield m2 -o build/rppdladder.gds
 	$(PY) -m annulus.cells flash5_preamp flash5_dff flash5_latch flash5_trimreg flash5_slice -o build/gds
 
 netlists: setup

@@ -22,6 +22,13 @@ def prim_hbt_pair(args):
     write(Path(args.output), nx=args.nx, ring=args.ring)
 
 
+def prim_rppd_ladder(args):
+    from .prims.rppd_ladder import write
+
+    sizes = {name: value for name, value in (("w", args.w), ("l", args.l)) if value is not None}
+    write(Path(args.output), taps=args.taps, shield=args.shield, **sizes)
+
+
 def build_parser():
     parser = Parser(prog="annulus", description="SG13G2 layout primitives and the flash5 blocks")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -34,6 +41,14 @@ def build_parser():
     pair.add_argument("--ring", default="ptap", help="guard ring kind: ptap")
     pair.add_argument("-o", "--output", default="build/hbtpair.gds", help="GDS file; the netlist goes beside it")
     pair.set_defaults(run=prim_hbt_pair)
+
+    ladder = prims.add_parser("rppd-ladder", help="rppd string with shielded taps and end dummies, with its netlist")
+    ladder.add_argument("--taps", type=int, default=32, help="equal segments, 2 or more")
+    ladder.add_argument("--shield", default="m2", help="shield metal, m2 to m4; the taps run on the metal above")
+    ladder.add_argument("--w", type=float, help="segment width in um (default: 16, sized for matching)")
+    ladder.add_argument("--l", type=float, help="segment length in um (default: 62.5 ohm at the width)")
+    ladder.add_argument("-o", "--output", default="build/rppdladder.gds", help="GDS file; the netlist goes beside it")
+    ladder.set_defaults(run=prim_rppd_ladder)
     return parser
 
 

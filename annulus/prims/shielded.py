@@ -87,7 +87,8 @@ def check(path, layer="m3", shield="m2", width=WIDTH, margin=MARGIN, drops=None)
     require(on_grid(width, 2 * tech.GRID),
             f"shielded route width = {width:g} um puts the route's edges off the {tech.GRID:g} um grid; "
             f"use a multiple of {2 * tech.GRID:g} um")
-    require(margin >= tech.GRID - 1e-9, f"shielded route margin = {margin:g} um is under one {tech.GRID:g} um grid step")
+    require(margin >= tech.GRID - 1e-9,
+            f"shielded route margin = {margin:g} um is under one {tech.GRID:g} um grid step")
     require(on_grid(margin), f"shielded route margin = {margin:g} um is off the {tech.GRID:g} um grid")
     return _points(path), _drops(drops, layer, shield)
 
