@@ -8,6 +8,9 @@ CI ends within 60 minutes on 2 cores. This table holds the CPU seconds of each b
 | offset | flash5_slice | 9.3 s | 3.2 s | 4.2 s | 9 x 20 samples | 17 |
 | decision | flash5_slice | 7.5 s | 4.2 s | 4.0 s | 9 | 0.8 |
 | pair | hbtpair | | | | 3 and 20 samples | under 0.5 |
+| rppd_ladder | rppdladder | 0.15 s | 0.16 s | 0.17 s | 3 x 20 samples | 0.2 |
+
+The rppd_ladder times are the mean of three reruns of the first sample's deck of `signoff run signoff/prims.toml` at commit 7388bf7, on the extracted netlist, with the kit's .spiceinit and one thread. Its tests, tests/test_prim_rppd_ladder.py and tests/test_prim_shielded.py, add about 2.5 CPU seconds, one ngspice run of 40 ladders among them.
 
 The offset bench takes 3.2 CPU seconds per sample at tt, 27 C, just over its limit of 3, and three times that at -40 C, where most operating points fall back to gmin stepping. Over the nine points it needs about 17 CPU minutes against the 9 of the plan. The decision bench stays inside its minute. The tests add about 5 CPU minutes, most of it the untrimmed offset check with 40 samples and the trim register at three corners.
 
