@@ -67,10 +67,12 @@ def test_segments_add_to_the_planned_two_kilohm():
 
 def test_decoupling_capacitor_is_a_quarter_picofarad():
     # Hand value: 1.5 fF/um2 over (w + 0.01 um) x (l + 0.01 um), plus 40 aF/um of perimeter
-    hand = 1.5e-15 * 10.01 * 16.51 + 2 * 40e-18 * (10.01 + 16.51)
+    width, length = ladder.CAP_WIDTH + 0.01, ladder.CAP_LENGTH + 0.01
+    hand = 1.5e-15 * width * length + 2 * 40e-18 * (width + length)
     print(f"ladder: decoupling capacitor {capacitance(ladder.CAP_WIDTH, ladder.CAP_LENGTH) * 1e15:.1f} fF, "
           f"hand value {hand * 1e15:.1f} fF")
     assert capacitance(ladder.CAP_WIDTH, ladder.CAP_LENGTH) == pytest.approx(hand, rel=0.01)
+    assert hand == pytest.approx(0.25e-12, rel=0.02)
 
 
 def test_every_device_is_placed(drawn):

@@ -5,6 +5,7 @@ import klayout.db as db
 from .. import tech
 from ..layout import Drawn, Port, label, rect, require
 from ..prims.cmim import cmim
+from ..prims import rppd_ladder
 from ..prims.rppd import rppd
 from ..prims.shielded import shielded_route
 from ..prims.tap import RING_WIDTH, ring
@@ -16,13 +17,13 @@ NAME = "flash5_ladder"
 SEGMENTS = 32
 FOLD = SEGMENTS // 2
 
-# Segment of about 62.5 ohm, 2 kOhm in all for 0.2 mA at 0.4 V
-SEGMENT_WIDTH = 10.0
-SEGMENT_LENGTH = 2.135
+# The rppd-ladder primitive's segment, whose tap error under mismatch prims.toml holds
+SEGMENT_WIDTH = rppd_ladder.WIDTH
+SEGMENT_LENGTH = rppd_ladder.segment_length(SEGMENT_WIDTH)
 
 # Decoupling capacitor on each tap, 0.25 pF over its own column
-CAP_WIDTH = 10.0
-CAP_LENGTH = 16.5
+CAP_WIDTH = SEGMENT_WIDTH
+CAP_LENGTH = 10.4
 
 # Tap lines on Metal3 over a Metal2 shield
 LINE = 0.3
