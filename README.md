@@ -7,7 +7,15 @@ annulus is a Python library of IHP SG13G2 layout primitives and the analog block
 | Command | What it does |
 |---|---|
 | `make flash5` | installs what is missing, builds flash5 and signs it off |
-| `make check` | installs, builds every layout and netlist from source, runs the XOR, the guard ring check and the tests, runs `signoff run` on every configuration with its wall time, and prints the pending list |
+| `make check` | installs, builds every layout and netlist from source, runs the XOR, the guard ring check, the shields check and the tests, runs `signoff run` on every configuration with its wall time, and prints the pending list |
+
+The composite primitives are drawn on their own by `annulus prim`, each with a layout and a netlist:
+
+| Command | Output |
+|---|---|
+| `annulus prim hbt-pair --nx 2 --ring ptap -o build/hbtpair.gds` | npn13G2 pair in a ptap guard ring |
+| `annulus prim rppd-ladder --taps 32 --shield m2` | rppd string with shielded taps and end dummies, in build/rppdladder.gds |
+| `annulus prim cmim-array --units 4x4 --centroid --dummies 1` | common-centroid cap_cmim array with a ring of dummies, in build/cmimarray.gds |
 
 `.ci/run` calls `make check`. `make study` reruns the slice study of doc/flash5.md on the schematic, outside CI, and writes its results under build/study.
 

@@ -1,6 +1,6 @@
 # flash5 datasheet
 
-flash5 is the 5-bit flash quantizer of annulus. This datasheet grows with the block. So far it covers the preamp core, flash5_preamp, and the comparator slice built around it, flash5_slice, with its trim register flash5_trimreg. The slice exists as a schematic, and every slice figure below comes from the schematic netlist.
+flash5 is the 5-bit flash quantizer of annulus. This datasheet grows with the block. So far it covers the preamp core, flash5_preamp, the comparator slice built around it, flash5_slice, with its trim register flash5_trimreg, and the reference ladder, flash5_ladder. The slice exists as a schematic, and every slice figure below comes from the schematic netlist.
 
 ## Preamp core
 
@@ -190,3 +190,39 @@ The latch, the flip-flop and the trim register are drawn from the project's MOS 
 The whole slice, flash5_slice, is drawn as well: the six npn13G2 in one ptap ring, the tails with their cascodes, the second stage, the loads, the sg13_hv_nmos switches and the trim units each in rings of their own, and the latch placed beside the second stage. It measures 110.30 x 65.91 um, and the long 16-finger MSB trim unit sets its width. In a separate sign-off run of that cell alone it passed DRC (6.4 s), LVS (62 devices and 23 ports, 0.9 s) and R+C extraction (2.3 s), and the guard ring check of `make check` passes on it.
 
 It is not yet a laid-out cell of signoff/flash5.toml, so the slice rows are still held on the schematic. One `signoff run` with it in the configuration showed two problems. The decision bench on the extracted netlist scored 2000 ps, a wrong or missing decision, at all nine points, and the offset row took 994 s of spec time on 8 cores, with one sample at ss, 27 C that did not converge. The first needs its cause found before the extracted rows mean anything, and the second would take CI past its 60 minutes on 2 cores.
+
+## Reference ladder
+
+flash5_ladder divides VRP - VRN into 32 equal segments of rppd, so each segment drops 12.5 mV at the nominal 0.4 V. It is folded into two columns. The left column runs from VRN up through segments 1 to 16 to tap 16, and the right column from VRP up through segments 32 to 17 to the same tap. Tap k and tap 32 - k therefore lie in one row, k, where comparators k and 32 - k take them.
+
+| Device | Kit device | Size |
+|---|---|---|
+| R1 to R32 | rppd | w = 16 um, l = 3.58 um, b = 0, 62.5 ohm nominal, 2.0 kOhm in all |
+| C1 to C31 | cap_cmim | w = 16 um, l = 10.4 um, 0.25 pF nominal, from each tap to VSS |
+
+The segment is the default of `annulus prim rppd-ladder`, so the project's row ladder_tap_error in signoff/prims.toml holds this very segment under the kit's mismatch. That row allows a tap error of 0.025 segment, which moves a DNL step by at most 0.05 LSB, a sixth of the dnl row. The nominal values come from the PCell formulas with typical sheet resistance and capacitance, as tests/test_cell_ladder.py checks them.
+
+### Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VRP, VRN | input | ladder ends, on Metal3 at the right and left edges of row 0 |
+| TAP1 to TAP31 | output | taps, each on a shielded Metal3 line that reaches both edges of its row |
+| VSS | supply | shields, capacitor bottom plates and the ptap ring, on the Metal2 spines at both edges |
+
+TAP16 is the ladder midpoint, which the flash5 top brings out as VCMO.
+
+### Layout
+
+Each segment sits on the row of its lower joint, and a Metal1 jumper as wide as the segment runs up to the next row. Every segment carries the same jumper, so the jumpers scale the whole string alike and leave the division equal. The right column sits 3 um above the left one, so that the two tap lines of a row never pass over each other's drop. At the top a Metal1 bridge joins the two columns, and tap 16 is taken from its middle.
+
+Each tap drops through a hole in the Metal2 shield to its segment's head and runs on a 0.3 um Metal3 line across the whole cell, over a Metal2 band 0.5 um wider on each side. The bands meet the Metal2 spines at both edges, where every row's spine stack also ties the capacitor bottom plates on Metal5 to VSS. Each capacitor lies over its own column just above its tap line, and its top plate takes the tap through a stack to TopMetal1. A ptap ring round both columns makes the substrate node of every rppd and is tied to the shield bands where they cross it.
+
+The rows are as far apart as the drawn flash5_slice is tall, 65.91 um today, so the ladder follows the slice when the slice is redrawn. The capacitor of one row must keep clear of the drop of the next, which sets a least pitch of 18.14 um, and a pitch under it is refused. At today's pitch the cell measures 45.22 x 1078.42 um (48,766 um2), over half of the block's area row, because the slice is 3.3 times over its own share. The slice redraw brings the pitch, and with it the ladder, down.
+
+The decoupling capacitors are single cap_cmim devices drawn by the cmim primitive. The cmim-array primitive splits its units into two matched halves for a ratio, which a lone tap capacitor does not need.
+
+### Sign-off
+
+flash5_ladder is a cell of signoff/flash5.toml with parasitics = "c", because Magic's resistance extraction fails on cells without MOS devices. The extracted netlist therefore has no wire resistance, and the jumpers and the bridge are not in it. `make check` runs the shields check on it and on the rppd-ladder primitive. The check traces every TAP net from its label through the metals and vias, and fails unless the VSS shield on Metal2 covers its Metal3 line everywhere outside its own drop holes. The fault shield_missing removes the shield band under the left line of TAP7, and the check must then fail on TAP7.
+
