@@ -62,7 +62,7 @@ shields: setup
 	$(PY) -m annulus.checks.shields build/rppdladder.gds --nets 'TAP*' --expect 31 --route m3 --shield m2 \
 	  --ground VSS --report build/shields/rppdladder.json
 	$(PY) -m annulus.checks.shields build/gds/flash5_ladder.gds --nets 'TAP*' --expect 31 --route m3 --shield m2 \
-	  --ground VSS --report build/shields/flash5_ladder.json
+	  --ground VSS --devices m1,tm1 --report build/shields/flash5_ladder.json
 
 test: build
 	$(MAKE) --no-print-directory tests

@@ -7,6 +7,7 @@ import pytest
 
 from annulus import tech
 from annulus.cells import generate, ladder
+from annulus.checks.shields import Nets
 from annulus.layout import ParameterError, new_layout
 from annulus.prims.cmim import capacitance
 from annulus.prims.rppd import resistance
@@ -86,20 +87,61 @@ def test_taps_meet_their_rows_at_both_edges(drawn):
     layout, result = drawn
     print("ladder: tap labels on Metal3 at the left edge, one row per pair")
     found = labels(layout, result.cell, "Metal3.text")
+    first = found["TAP1"][1] - PITCH
     for tap in range(1, 16):
         x, y = found[f"TAP{tap}"]
-        assert x == pytest.approx(ladder.LINE / 2)
-        assert y == pytest.approx(tap * PITCH)
-        assert found[f"TAP{32 - tap}"][1] == pytest.approx(tap * PITCH + ladder.OFFSET)
+        assert x == pytest.approx(ladder.HALF)
+        assert y == pytest.approx(tap * PITCH + first)
+        assert found[f"TAP{32 - tap}"][1] == pytest.approx(tap * PITCH + first + ladder.OFFSET)
 
     # Check that every tap line reaches the right edge too
     width = result.cell.dbbox().right
     metal3 = db.Region(result.cell.begin_shapes_rec(layout.find_layer(*tech.LAYERS["Metal3"])))
     for tap in range(1, 32):
         y = found[f"TAP{tap}"][1]
-        probe = db.Box(round((width - 1.0) / layout.dbu), round(y / layout.dbu) - 1,
-                       round((width - 0.9) / layout.dbu), round(y / layout.dbu) + 1)
+        probe = db.Box(round((width - ladder.HALF - 0.1) / layout.dbu), round(y / layout.dbu) - 1,
+                       round((width - ladder.HALF) / layout.dbu), round(y / layout.dbu) + 1)
         assert not (metal3 & db.Region(probe)).is_empty(), f"TAP{tap} does not reach the right edge"
+
+
+def test_reference_ends_land_through_rows_of_cuts(drawn):
+    layout, result = drawn
+    print("ladder: Via1 and Via2 cuts on the VRN and VRP nets")
+    nets = Nets(layout, result.cell)
+    for name in ("VRN", "VRP"):
+        key = nets.named(name)[0]
+        for cut in ("Via1", "Via2"):
+            count = nets.extractor.shapes_of_net(nets.nets[key], nets.regions[cut], True).count()
+            print(f"ladder: {name} has {count} {cut} cuts")
+            assert count >= 10
+
+
+def test_ladder_is_narrow():
+    layout = new_layout()
+    width = ladder.draw(layout, pitch=PITCH).cell.dbbox().width()
+    print(f"ladder: {width:g} um wide")
+    assert width < 16.0
+
+
+def test_block_plan_fits_the_area_row_with_margin():
+    # Plan: 16 rows of two slices beside the ladder, 31 trim registers and the encoder's 5,000 um2,
+    # within 90 % of the 80,000 um2 area row
+    from annulus.cells import slice, trimreg
+
+    layout = new_layout()
+    pitch = ladder.slice_pitch()
+    strip = ladder.draw(layout, pitch=pitch).cell.dbbox().width()
+    slice_width = new_cell_box(slice.draw).width()
+    register = new_cell_box(trimreg.draw)
+    plan = 16 * pitch * (2 * slice_width + strip) + 31 * register.width() * register.height() + 5000
+    print(f"ladder: planned block {plan:.0f} um2 at a {pitch:g} um pitch against 72,000 um2")
+    assert plan <= 72000
+
+
+def new_cell_box(draw):
+    layout = new_layout()
+    draw(layout)
+    return layout.top_cells()[0].dbbox()
 
 
 def test_ends_and_ground_are_labelled(drawn):

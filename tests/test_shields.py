@@ -349,3 +349,82 @@ def test_klayout_runs_the_check(tmp_path):
     print(result.stdout + result.stderr, end="")
     assert result.returncode == 1
     assert json.loads(report.read_text())["taps"][0]["uncovered_um2"] == area(tech.GRID)
+
+
+# Tap nets on metals other than the route
+
+
+def detour(path, side):
+    """One shielded tap with a square of Metal4 side um on its route, or a strip where side is None."""
+    scene = Scene()
+    scene.tap("TAP1", 0.0)
+    via(scene.top, "Metal3", "Metal4", 5.0, 0.0)
+    if side is None:
+        rect(scene.top, "Metal4", 5.0 - PAD_HALF, -PAD_HALF, 15.0, PAD_HALF)
+    else:
+        rect(scene.top, "Metal4", 5.0 - side / 2, -side / 2, 5.0 + side / 2, side / 2)
+    return scene.write(path)
+
+
+def test_tap_running_on_metal4_fails(tmp_path, capsys):
+    print("shields: a shielded tap that also runs 10 um on Metal4")
+    code, output, report = run(capsys, detour(tmp_path / "metal4.gds", None))
+    assert code == 1, output
+    assert "may hold only via pads, the worst on Metal4" in report["taps"][0]["reason"]
+    assert report["taps"][0]["stray_um2"] > 2.0
+
+
+def test_metal4_strip_passes_as_a_device_metal(tmp_path, capsys):
+    print("shields: the same Metal4 strip with Metal4 named as a device metal")
+    code, output, report = run(capsys, detour(tmp_path / "metal4.gds", None), "--devices", "m1,m4")
+    assert code == 0, output
+
+
+def test_pad_at_the_stack_pad_size_passes(tmp_path, capsys):
+    print("shields: a Metal4 pad of the 0.39 um stack pad on the tap")
+    code, output, report = run(capsys, detour(tmp_path / "pad.gds", 0.39))
+    assert code == 0, output
+
+
+def test_pad_two_grid_steps_over_the_stack_pad_fails(tmp_path, capsys):
+    print("shields: a Metal4 pad of 0.40 um, two grid steps over the stack pad")
+    code, output, report = run(capsys, detour(tmp_path / "pad.gds", 0.40))
+    assert code == 1, output
+    assert report["taps"][0]["stray_um2"] == pytest.approx(0.16, abs=1e-6)
+
+
+def test_metal1_stub_fails_without_metal1_as_a_device_metal(tmp_path, capsys):
+    print("shields: the Metal1 stub of a tap with only TopMetal1 named as a device metal")
+    code, output, report = run(capsys, one_tap(tmp_path / "stub.gds"), "--devices", "tm1")
+    assert code == 1, output
+    assert "the worst on Metal1" in report["taps"][0]["reason"]
+
+
+def test_unknown_device_metal_cannot_run(tmp_path, capsys):
+    print("shields: device metal m9")
+    code, output, report = run(capsys, one_tap(tmp_path / "shielded.gds"), "--devices", "m9")
+    assert code == 2, output
+
+
+def test_device_metal_on_the_route_cannot_run(tmp_path, capsys):
+    print("shields: the route metal named as a device metal")
+    code, output, report = run(capsys, one_tap(tmp_path / "shielded.gds"), "--devices", "m1,m3")
+    assert code == 2, output
+
+
+def test_worse_stray_comes_first_in_both_orders(tmp_path, capsys):
+    for first, second in ((0.40, None), (None, 0.40)):
+        print(f"shields: Metal4 detours of {first} and {second} on two taps")
+        scene = Scene()
+        for name, y, side in (("TAP1", 0.0, first), ("TAP2", PITCH, second)):
+            scene.tap(name, y)
+            via(scene.top, "Metal3", "Metal4", 5.0, y)
+            if side is None:
+                rect(scene.top, "Metal4", 5.0 - PAD_HALF, y - PAD_HALF, 15.0, y + PAD_HALF)
+            else:
+                rect(scene.top, "Metal4", 5.0 - side / 2, y - side / 2, 5.0 + side / 2, y + side / 2)
+        code, output, report = run(capsys, scene.write(tmp_path / "two.gds"), expect=2)
+        assert code == 1, output
+        worse = "TAP1" if first is None else "TAP2"
+        assert report["taps"][0]["net"] == worse
+        assert report["taps"][0]["stray_um2"] > report["taps"][1]["stray_um2"]

@@ -8,8 +8,8 @@ from ..prims.cmim import cmim
 from ..prims import rppd_ladder
 from ..prims.rppd import rppd
 from ..prims.shielded import shielded_route
-from ..prims.tap import RING_WIDTH, ring
-from ..route import stack, wire
+from ..prims.tap import ptap
+from ..route import STACK_PAD, stack
 
 NAME = "flash5_ladder"
 
@@ -21,26 +21,38 @@ FOLD = SEGMENTS // 2
 SEGMENT_WIDTH = rppd_ladder.WIDTH
 SEGMENT_LENGTH = rppd_ladder.segment_length(SEGMENT_WIDTH)
 
-# Decoupling capacitor on each tap, 0.25 pF over its own column
-CAP_WIDTH = SEGMENT_WIDTH
-CAP_LENGTH = 10.4
+# Decoupling capacitor on each tap, about 45 fF. With it the loaded ladder's slowest mode
+# settles in about a third of the 2 ns clock period, so a kick does not carry into the next decision.
+CAP_WIDTH = 4.2
+CAP_LENGTH = 7.0
 
 # Tap lines on Metal3 over a Metal2 shield
 LINE = 0.3
 MARGIN = 0.5
+HALF = LINE / 2 + MARGIN
 
-# Floor plan in um. The right column sits OFFSET above the left one, so that the two tap
-# lines of a row never pass over each other's drop hole.
+# Floor plan in um. Each segment lies turned by 90 degrees, its 16 um width along y and a head
+# on either side, so that a column is under 5 um wide. A joint is a Metal1 bar BAR wide over the
+# heads of its two segments on one side, and the joints alternate sides up the column. The right
+# column sits OFFSET above the left one, so that the two tap lines of a row never pass over
+# each other's drop hole. Every tap line lies PICK above the lower end of its upper head.
+BAR = 1.0
+SPINE = 0.8
+EDGE = 0.4
+COLUMN_GAP = 1.0
+ROW_GAP = 1.0
 OFFSET = 3.0
-SPINE = 1.2
-RING_GAP = 2.0
-CLEARANCE = 1.0
-COLUMN_GAP = 2.0
-CAP_LIFT = 1.5
+PICK = 1.0
+CAP_BASE = 6.4
+BRIDGE_LIFT = 16.5
+CUT_PITCH = 0.8
+TIE_LENGTH = 0.78
 
-# Least pitch at which the capacitor of one row keeps TM1.b from the drop of the next
-PITCH_MIN = OFFSET + CAP_LIFT + CAP_LENGTH + tech.RULES["Mim.c"] + tech.RULES["TM1.b"] + 1.0
-
+# Least pitch: the segments of two rows apart by ROW_GAP, and the Metal5 plate of a right
+# capacitor Mn.b clear of the stack pad of the next row's left tap
+PITCH_MIN = round(max(SEGMENT_WIDTH + 0.4 + ROW_GAP,
+                      OFFSET + CAP_BASE + 2 * tech.RULES["Mim.c"] + CAP_LENGTH + tech.RULES["Mn.b"]
+                      + 0.31 - PICK), 2)
 
 
 def tap_net(index):
@@ -128,17 +140,30 @@ def schematic_text(version="3.4.7"):
 
 
 def _place(cell, child, x, y):
-    cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(x, y)))
+    cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DCplxTrans(1, 0, False, x, y)))
+
+
+def _turn(cell, child, x, y):
+    cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DCplxTrans(1, 90, False, x, y)))
+
+
+def joint_side(index):
+    """Side of a joint's bar in its column: joints alternate, and the ends VRN and VRP lie outside."""
+    step = index if index <= FOLD else SEGMENTS - index
+    inner = "right" if index <= FOLD else "left"
+    outer = "left" if index <= FOLD else "right"
+    return inner if step % 2 else outer
 
 
 def draw(layout, pitch=None):
     """Draw the folded ladder with its rows pitch um apart, by default the slice's height.
 
-    Row r holds tap r of the left column on y = r * pitch and tap 32 - r of the right column
-    OFFSET higher. Each tap runs on a shielded Metal3 line across the whole cell, so that a
-    slice on either side can take it at the cell's edge, and its capacitor lies over its own
-    column above the line. VRN and VRP enter on Metal3 at row 0, and tap 16 is the bridge
-    that joins the two columns at the top.
+    Row r of the left column holds segment r + 1 and row r of the right column segment 32 - r,
+    OFFSET higher. Tap k of the left column and tap 32 - k of the right column both run in row
+    k, each on a shielded Metal3 line across the whole cell, so that a slice on either side can
+    take them at the cell's edge. Each tap's capacitor lies over its column above its line. VRN
+    and VRP enter on Metal3 at row 0 through a row of cuts, and tap 16 is the bridge that joins
+    the two columns at the top.
     """
     pitch = slice_pitch() if pitch is None else pitch
     require(pitch >= PITCH_MIN - 1e-9, f"ladder pitch = {pitch:g} um is under the least of {PITCH_MIN:g} um")
@@ -147,97 +172,109 @@ def draw(layout, pitch=None):
     cell = layout.create_cell(NAME)
     segment = rppd(layout, SEGMENT_WIDTH, SEGMENT_LENGTH)
     capacitor = cmim(layout, CAP_WIDTH, CAP_LENGTH)
-    extent = segment.cell.dbbox()
-    plus, minus = segment.port("PLUS").box, segment.port("MINUS").box
 
-    # Set the columns, the ring round them and the spines at both edges
-    ring_inner_left = SPINE + RING_GAP + RING_WIDTH
-    left = ring_inner_left + CLEARANCE - extent.left
-    right = left + extent.width() + COLUMN_GAP
-    columns = {"left": (left, 0.0), "right": (right, OFFSET)}
-    ring_inner_right = right + extent.right + CLEARANCE
-    width = ring_inner_right + RING_WIDTH + RING_GAP + SPINE
-    centre = {side: x + SEGMENT_WIDTH / 2 for side, (x, _) in columns.items()}
+    # Turn the segment and find its heads and extent
+    turn = db.DCplxTrans(1, 90, False, 0, 0)
+    extent = turn * segment.cell.dbbox()
+    heads = sorted((turn * port.box for port in segment.ports), key=lambda box: box.left)
+    head = {"left": heads[0], "right": heads[1]}
 
-    def joint_y(side, row):
-        return row * pitch + columns[side][1]
+    # Set the two columns between the left spine and the right edge
+    origin = {"left": SPINE + EDGE + BAR - head["left"].right}
+    origin["right"] = origin["left"] + head["right"].left + 2 * BAR + COLUMN_GAP - head["left"].right
+    width = round(origin["right"] + head["right"].left + BAR + EDGE + HALF, 3)
+    lift = {"left": 0.0, "right": OFFSET}
+    centre = {side: origin[side] + (head["left"].right + head["right"].left) / 2 for side in origin}
 
-    # Stack each column from its bottom joint up, a segment on each row and a jumper to the next
-    for side, (x, lift) in columns.items():
+    def bar_x(side, which):
+        box = head[which].moved(origin[side], 0)
+        return (box.right - BAR, box.right) if which == "left" else (box.left, box.left + BAR)
+
+    def row_y(side, row):
+        return row * pitch + lift[side]
+
+    # Place the segments, turned, one per row
+    for side in origin:
         for row in range(FOLD):
-            y = joint_y(side, row) - plus.center().y
-            _place(cell, segment, x, y)
-            top = y + minus.center().y
-            rect(cell, "Metal1", x + minus.left, top, x + minus.right, joint_y(side, row + 1))
+            _turn(cell, segment, origin[side], row_y(side, row))
 
-    # Bridge the two column tops as tap 16
-    top = joint_y("right", FOLD)
-    rect(cell, "Metal1", left + minus.left, joint_y("left", FOLD) - LINE, right + minus.right, top + LINE)
+    # Draw each joint as a bar over the heads of its two segments, and bridge the column tops
+    bridge = row_y("right", FOLD - 1) + BRIDGE_LIFT
+    joints = {}
+    for index in range(SEGMENTS + 1):
+        columns = ("left", "right") if index == FOLD else ("left" if index < FOLD else "right",)
+        for column in columns:
+            step = index if column == "left" else SEGMENTS - index
+            which = joint_side(index) if index != FOLD else column
+            x1, x2 = bar_x(column, which)
+            bottom = row_y(column, max(step - 1, 0)) + head[which].bottom
+            top = bridge + BAR if index == FOLD else row_y(column, min(step, FOLD - 1)) + head[which].top
+            rect(cell, "Metal1", x1, bottom, x2, top)
+            joints.setdefault(index, []).append(((x1 + x2) / 2, column, step))
+    left_outer, right_outer = bar_x("left", "left"), bar_x("right", "right")
+    rect(cell, "Metal1", left_outer[0], bridge, right_outer[1], bridge + BAR)
 
-    # Run each tap as two shielded lines from its drop to both edges
-    drops = {index: ("left", row_of(index)) for index in range(1, FOLD)}
-    drops.update({index: ("right", row_of(index)) for index in range(FOLD + 1, SEGMENTS)})
+    # Pick each tap PICK above the lower end of its upper head, or at the middle of the bridge
     taps = {}
     for index in range(1, SEGMENTS):
         if index == FOLD:
-            x, y = (centre["left"] + centre["right"]) / 2, (joint_y("left", FOLD) + top) / 2
-        else:
-            side, row = drops[index]
-            x, y = centre[side], joint_y(side, row)
-        taps[index] = (x, y)
-        for side, end in (("left", 0.0), ("right", width)):
+            taps[index] = ((left_outer[0] + right_outer[1]) / 2, bridge + BAR / 2, "left")
+            continue
+        x, column, step = joints[index][0]
+        taps[index] = (x, row_y(column, step) + head["left"].bottom + PICK, column)
+
+    # Run each tap as two shielded lines from its drop to both edges
+    for index, (x, y, column) in taps.items():
+        for side, end in (("left", HALF), ("right", width - HALF)):
             line = shielded_route(layout, [(x, y), (end, y)], layer="m3", shield="m2", width=LINE, margin=MARGIN,
                                   drops={"A": "m1"}, name=f"tap{index}_{side}")
             _place(cell, line, 0, 0)
-        label(cell, "Metal3.text", tap_net(index), LINE / 2, y)
+        label(cell, "Metal3.text", tap_net(index), HALF, y)
 
-    # Bring VRN and VRP out on Metal3 at row 0
-    for index, side, end in ((0, "left", 0.0), (SEGMENTS, "right", width)):
-        x, y = centre[side], joint_y(side, 0)
-        stack(cell, "Metal1", "Metal3", x, y)
-        wire(cell, "Metal3", [(x, y), (end, y)], 1.0)
-        label(cell, "Metal3.text", tap_net(index), end + (0.5 if end == 0 else -0.5), y)
+    # Bring VRN and VRP out on Metal3 through a row of cuts along their bars
+    for index, column, end in ((0, "left", 0.0), (SEGMENTS, "right", width)):
+        x1, x2 = bar_x(column, joint_side(index))
+        x = (x1 + x2) / 2
+        low, high = row_y(column, 0) + head["left"].bottom, row_y(column, 0) + head["left"].top
+
+        # Keep the cuts and the strap Mn.b clear of the shield band of the first tap line above
+        high = min(high, row_y("left", 1) + head["left"].bottom + PICK - HALF - tech.RULES["Mn.b"])
+        count = int((high - low - CUT_PITCH / 2 - STACK_PAD / 2) // CUT_PITCH)
+        for number in range(count):
+            stack(cell, "Metal1", "Metal3", x, low + CUT_PITCH + number * CUT_PITCH)
+        rect(cell, "Metal3", x - BAR / 2, low + CUT_PITCH / 2, x + BAR / 2, high - CUT_PITCH / 2)
+        middle = (low + high) / 2
+        rect(cell, "Metal3", min(x, end), middle - BAR / 2, max(x, end), middle + BAR / 2)
+        label(cell, "Metal3.text", tap_net(index), end + (HALF if end == 0 else -HALF), middle)
 
     # Put each capacitor over its column, its top plate on the tap and its bottom plate on VSS
     plate = capacitor.port("MINUS").box
     strap = max(tech.RULES["TM1.a"], 2 * tech.RULES["TV1.d"] + tech.RULES["TV1.a"]) / 2
-    for index, (_, y) in taps.items():
-        side = "right" if index > FOLD else "left"
-        column, x = columns[side][0], centre[side]
-        base = y + CAP_LIFT - plate.bottom
-        _place(cell, capacitor, column, base)
+    top = 0.0
+    for index, (_, y, column) in taps.items():
+        x = centre[column]
+        base = y - PICK + CAP_BASE - plate.bottom
+        _place(cell, capacitor, x - CAP_WIDTH / 2, base)
         stack(cell, "Metal3", "TopMetal1", x, y)
         rect(cell, "TopMetal1", x - strap, y, x + strap, base + capacitor.port("PLUS").box.center().y)
-        if side == "left":
-            rect(cell, "Metal5", 0.0, base + plate.bottom, column + plate.left, base + plate.top)
-        else:
-            rect(cell, "Metal5", column + plate.right, base + plate.bottom, width, base + plate.top)
+        rect(cell, "Metal5", 0.0, base + plate.bottom, x - CAP_WIDTH / 2 + plate.right, base + plate.top)
+        stack(cell, "Metal2", "Metal5", SPINE / 2, base + plate.center().y)
+        top = max(top, base + plate.top)
 
-    # Tie the spines down to Metal2 between the rows, where no tap line runs
-    height = joint_y("right", FOLD) + CAP_LIFT + CAP_LENGTH + 2 * tech.RULES["Mim.c"] + 2 * LINE
-    bottom = -extent.height() - RING_WIDTH - RING_GAP
-    for edge in ((0.0, SPINE), (width - SPINE, width)):
-        rect(cell, "Metal2", edge[0], bottom, edge[1], height)
-        rect(cell, "Metal5", edge[0], bottom, edge[1], height)
-        for row in range(FOLD):
-            stack(cell, "Metal2", "Metal5", (edge[0] + edge[1]) / 2, row * pitch + pitch / 2)
+    # Tie the substrate below the columns with a ptap strip, and join it to the spine
+    span = bar_x("right", "right")[1] - bar_x("left", "left")[0]
+    tie = ptap(layout, w=round(span, 2), l=TIE_LENGTH)
+    tie_y = extent.bottom - ROW_GAP - tie.cell.dbbox().top
+    _place(cell, tie, bar_x("left", "left")[0], tie_y)
+    tap_box = tie.port("TAP").box.moved(bar_x("left", "left")[0], tie_y)
+    rect(cell, "Metal1", SPINE / 2 - 0.2, tap_box.bottom, tap_box.right, tap_box.top)
+    stack(cell, "Metal1", "Metal2", SPINE / 2, tap_box.center().y)
 
-    # Close a ptap ring round both columns and tie it to the shields where they cross it
-    inner = db.DBox(ring_inner_left, bottom + RING_WIDTH + RING_GAP / 2, ring_inner_right,
-                    joint_y("right", FOLD) + LINE + CLEARANCE)
-    tie = ring(layout, _grid(inner), kind="ptap", name="ring_ladder")
-    _place(cell, tie, 0, 0)
-    for index, (x, y) in taps.items():
-        for side_x in (ring_inner_left - RING_WIDTH / 2, ring_inner_right + RING_WIDTH / 2):
-            stack(cell, "Metal1", "Metal2", side_x, y)
+    # Draw the spine and label the ground on it
+    bottom = tap_box.bottom - CUT_PITCH
+    rect(cell, "Metal2", 0.0, bottom, SPINE, top)
+    label(cell, "Metal2.text", "VSS", SPINE / 2, bottom + 0.2)
 
-    # Label the ground on the left spine
-    label(cell, "Metal2.text", "VSS", SPINE / 2, bottom + 1.0)
-
-    pins = [Port(tap_net(index), "Metal3", db.DBox(0, y - LINE / 2, LINE, y + LINE / 2)) for index, (x, y) in taps.items()]
+    pins = [Port(tap_net(index), "Metal3", db.DBox(HALF - LINE / 2, y - LINE / 2, HALF + LINE / 2, y + LINE / 2))
+            for index, (_, y, _) in taps.items()]
     return Drawn(cell, pins)
-
-
-def _grid(box):
-    step = tech.GRID
-    return db.DBox(*(round(value / step) * step for value in (box.left, box.bottom, box.right, box.top)))

@@ -10,11 +10,11 @@ from pathlib import Path
 import klayout.db as db
 
 try:
-    from .. import tech
+    from .. import route, tech
 except ImportError:
     # KLayout runs this file as a plain script, so find the package from the file's own place
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-    from annulus import tech
+    from annulus import route, tech
 
 # Cut between each metal and the next one up
 CUTS = (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"),
@@ -22,6 +22,11 @@ CUTS = (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "
 
 # Room left round a tap's own pad on the shield layer, Mn.b plus one grid step
 EXCUSE = tech.RULES["Mn.b"] + tech.GRID
+
+# Largest via landing pad that the project draws on each metal. Off its route and device metals
+# a tap net may hold nothing larger, so that no stretch of it runs unshielded on another metal.
+PADS = {"Metal1": route.CUT + 2 * route.ENDCAP, "Metal2": route.STACK_PAD, "Metal3": route.STACK_PAD,
+        "Metal4": route.STACK_PAD, "Metal5": max(route.TOP_LOWER, route.STACK_PAD), "TopMetal1": route.TOP_UPPER}
 
 DEFAULT_REPORT = "build/shields/report.json"
 
@@ -155,11 +160,29 @@ def _uncovered(nets, key, route, shield, cover):
     }
 
 
-def check(path, nets_pattern, expect, route="m3", shield="m2", ground="VSS"):
+def _strays(nets, key, metals):
+    """Pieces of a tap net larger than a via pad on metals where it may hold only pads."""
+    dbu = nets.dbu
+    found = []
+    for metal in metals:
+        limit = round((PADS[metal] + tech.GRID) / dbu)
+        for piece in nets.shapes(key, metal).each():
+            box = piece.bbox()
+            if box.width() > limit or box.height() > limit:
+                found.append((metal, piece.area() * dbu * dbu, _box(box, dbu)))
+    found.sort(key=lambda item: (-item[1], item[0], item[2]))
+    return found
+
+
+def check(path, nets_pattern, expect, route="m3", shield="m2", ground="VSS", devices=("m1",)):
     """Shield cover of every tap net of a GDS, as a report dictionary."""
     route_metal, shield_metal = _metal(route)[0], _metal(shield)[0]
     if route_metal == shield_metal:
         raise CannotRun(f"the route and the shield are both on {route_metal}")
+    device_metals = [_metal(name)[0] for name in devices]
+    if route_metal in device_metals or shield_metal in device_metals:
+        raise CannotRun("a device metal must be neither the route nor the shield")
+    pad_metals = [metal for metal, _, _ in tech.METALS.values() if metal not in device_metals + [route_metal]]
     layout, top = _load(path)
 
     # Extract the nets and find the ground
@@ -200,6 +223,8 @@ def check(path, nets_pattern, expect, route="m3", shield="m2", ground="VSS"):
         names = sorted(name for name in nets.labels[key] if fnmatch.fnmatchcase(name, nets_pattern))
         row = {"net": ",".join(names), "labels": sorted(nets.labels[key]), "reason": None}
         row.update(_uncovered(nets, key, route_metal, shield_metal, cover))
+        strays = _strays(nets, key, pad_metals)
+        row["stray_um2"] = round(sum(item[1] for item in strays), 6)
         if ground in nets.labels[key]:
             row["reason"] = f"is shorted to the ground {ground}"
         elif len(names) > 1:
@@ -207,6 +232,10 @@ def check(path, nets_pattern, expect, route="m3", shield="m2", ground="VSS"):
         elif row["beyond_pads_um2"] == 0:
             # Fail a net whose route shapes all lie within the excuse, since it runs on some other metal
             row["reason"] = f"has no {route_metal} route beyond its via pads"
+        elif strays:
+            metal, _, box = strays[0]
+            row["reason"] = (f"runs {row['stray_um2']:g} um2 on metals that may hold only via pads, "
+                             f"the worst on {metal} at {_text(box)}")
         elif row["uncovered_um2"] > 0:
             pieces = _count(row["pieces"], "piece")
             row["reason"] = (f"{row['uncovered_um2']:g} um2 of {route_metal} lies outside the {ground} shield "
@@ -215,10 +244,10 @@ def check(path, nets_pattern, expect, route="m3", shield="m2", ground="VSS"):
         rows.append(row)
 
     # Put the worst net first
-    rows.sort(key=lambda row: (row["passed"], -row["uncovered_um2"], row["net"]))
+    rows.sort(key=lambda row: (row["passed"], -row["uncovered_um2"], -row["stray_um2"], row["net"]))
     failed = sum(1 for row in rows if not row["passed"]) + len(problems)
     return {"gds": str(path), "cell": top.name, "nets": nets_pattern, "expect": expect, "found": len(taps),
-            "route": route_metal, "shield": shield_metal, "ground": ground, "ground_nets": len(grounds),
+            "route": route_metal, "shield": shield_metal, "devices": device_metals, "ground": ground, "ground_nets": len(grounds),
             "excuse_um": round(EXCUSE, 3), "result": "fail" if failed else "pass", "failed": failed,
             "problems": problems, "taps": rows, "stray_labels": nets.stray, "message": None}
 
@@ -257,12 +286,16 @@ def main(argv=None):
     parser.add_argument("--route", default="m3", help="metal of the tap routes, m1 to m5 or tm1")
     parser.add_argument("--shield", default="m2", help="metal of the shield, m1 to m5 or tm1")
     parser.add_argument("--ground", default="VSS", help="label of the shield's ground net")
+    parser.add_argument("--devices", default="m1",
+                        help="comma list of metals where a tap net meets its devices; elsewhere off the route it "
+                             "may hold only via pads")
     parser.add_argument("--report", default=DEFAULT_REPORT, help="JSON report path")
     args = parser.parse_args(argv)
 
     print(f"shields: checking {args.gds}, nets {args.nets} on {args.route} over {args.ground} on {args.shield}")
     try:
-        report = check(args.gds, args.nets, args.expect, args.route, args.shield, args.ground)
+        devices = [name for name in args.devices.split(",") if name]
+        report = check(args.gds, args.nets, args.expect, args.route, args.shield, args.ground, devices)
         _print(report)
         _write(report, args.report)
     except Exception as error:
