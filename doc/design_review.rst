@@ -91,3 +91,39 @@ A second reading of the plan raised five cases. Each one that held is kept here,
      - With PD high the ladder still draws 200 uA from VRP and IBIAS 20 uA, and a bench that reads only VDDA and VDD would miss both.
      - The powerdown bench is not written. The todo:flash5:bench/powerdown row carries the rule that ileak_ua sums VDDA, VDD, VRP and IBIAS and that the port table says what interrupts the ladder and IBIAS currents.
      - Not built yet, listed.
+
+Review of the reference ladder
+------------------------------
+
+One fresh reviewer read flash5_ladder and the primitives under it at commit 0acd8c5, against the architecture and the locked limits. It ran small ngspice decks of its own with the kit's models, the shields check on copies of the built GDS, and arithmetic on the drawn cells. Each finding below was acted on in commit 8212492 or later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 32 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 3.1
+     - The ladder was 45.22 um wide, with segments standing upright in two columns and a ring round them. Even at its least pitch the block's box came to 83,494 um2 against the 80,000 um2 area row.
+     - high
+     - The segments lie turned by 90 degrees, the ring gave way to a ptap strip and one spine, and the cell is 14.93 um wide. The plan still misses while the slice is 3.6 times its share.
+     - test_ladder_is_narrow, and test_block_plan_fits_the_area_row_with_margin, which is listed as a miss in signoff/pending until the slice redraw.
+   * - 3.2
+     - With 0.25 pF on each tap the loaded ladder's slowest mode took 2.06 ns at tt, 27 C, so half of a kick was still on tap 16 at the next rising edge.
+     - medium
+     - The tap capacitors are 46 fF. The residual at the next edge is now 0.62 to 2.80 % of the peak over the nine points, and the peak is 15 mV a femtocoulomb, so the slice's kick charge decides in the dynamic bench whether the capacitor stands.
+     - The ladder bench and the project's row ladder_memory in signoff/flash5.toml, and test_kick_peak_matches_charge_over_capacitance.
+   * - 3.3
+     - The shields check read only Metal3, so a tap moved to Metal4 without a shield passed.
+     - medium
+     - A tap net may hold nothing larger than a via pad on any metal but its route and the device metals named by --devices, Metal1 and TopMetal1 for flash5_ladder.
+     - test_tap_running_on_metal4_fails and the other new cases of tests/test_shields.py.
+   * - 3.4
+     - VRN and VRP each entered through one Via1 and one Via2 cut, up to 40 ohm in series at the high corner, a gain error of up to 3.9 % that capacitance-only extraction hides.
+     - low
+     - Each end lands on its bar through a row of 17 to 19 cuts on each via level.
+     - test_reference_ends_land_through_rows_of_cuts.
+

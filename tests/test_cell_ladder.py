@@ -1,5 +1,7 @@
 """flash5 ladder: schematic, floor plan and port labels"""
 
+import re
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -175,3 +177,21 @@ def test_default_pitch_is_the_slice_height():
     height = layout.top_cells()[0].dbbox().height()
     pitch = ladder.slice_pitch()
     assert height <= pitch < height + 0.01 + 1e-9
+
+
+def test_kick_peak_matches_charge_over_capacitance(tmp_path):
+    # Hand value: 1 fC on a tap's capacitor alone, since every tap rises together and the 30 ps
+    # kick is short against the ladder's slowest mode
+    hand = 1e-15 / capacitance(ladder.CAP_WIDTH, ladder.CAP_LENGTH) * 1000
+    print(f"ladder: settling bench on the schematic at tt, 27 C, hand peak {hand:.1f} mV")
+    result = subprocess.run(["signoff", "sim", "signoff/flash5.toml", "ladder", "--schematic", "--corner", "tt",
+                             "--at", "temp=27", "-j", "1", "--out", str(tmp_path / "sim")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    logs = list((tmp_path / "sim").rglob("run.log"))
+    assert len(logs) == 1
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", logs[0].read_text(), re.M))
+    peak, memory = float(figures["kick_peak_mv"]), float(figures["memory_pct"])
+    print(f"ladder: kick peak {peak:.2f} mV, memory {memory:.2f} %")
+    assert peak == pytest.approx(hand, rel=0.25)
+    assert 0 < memory < 10

@@ -198,7 +198,7 @@ flash5_ladder divides VRP - VRN into 32 equal segments of rppd, so each segment 
 | Device | Kit device | Size |
 |---|---|---|
 | R1 to R32 | rppd | w = 16 um, l = 3.58 um, b = 0, 62.5 ohm nominal, 2.0 kOhm in all |
-| C1 to C31 | cap_cmim | w = 16 um, l = 10.4 um, 0.25 pF nominal, from each tap to VSS |
+| C1 to C31 | cap_cmim | w = 4.2 um, l = 7.0 um, 46 fF nominal, from each tap to VSS |
 
 The segment is the default of `annulus prim rppd-ladder`, so the project's row ladder_tap_error in signoff/prims.toml holds this very segment under the kit's mismatch. That row allows a tap error of 0.025 segment, which moves a DNL step by at most 0.05 LSB, a sixth of the dnl row. The nominal values come from the PCell formulas with typical sheet resistance and capacitance, as tests/test_cell_ladder.py checks them.
 
@@ -208,21 +208,34 @@ The segment is the default of `annulus prim rppd-ladder`, so the project's row l
 |---|---|---|
 | VRP, VRN | input | ladder ends, on Metal3 at the right and left edges of row 0 |
 | TAP1 to TAP31 | output | taps, each on a shielded Metal3 line that reaches both edges of its row |
-| VSS | supply | shields, capacitor bottom plates and the ptap ring, on the Metal2 spines at both edges |
+| VSS | supply | shields, capacitor bottom plates and the substrate tie, on the Metal2 spine at the left edge |
 
 TAP16 is the ladder midpoint, which the flash5 top brings out as VCMO.
 
 ### Layout
 
-Each segment sits on the row of its lower joint, and a Metal1 jumper as wide as the segment runs up to the next row. Every segment carries the same jumper, so the jumpers scale the whole string alike and leave the division equal. The right column sits 3 um above the left one, so that the two tap lines of a row never pass over each other's drop. At the top a Metal1 bridge joins the two columns, and tap 16 is taken from its middle.
+Each segment lies turned by 90 degrees, its 16 um width along the column and a head on either side, so that a column is under 5 um wide. A joint is a Metal1 bar over the heads of its two segments, and the joints alternate sides up the column. Every segment therefore sees the same bars, which scale the whole string alike and leave the division equal. The right column sits 3 um above the left one, so that the two tap lines of a row never pass over each other's drop. At the top a Metal1 bridge joins the two columns, and tap 16 is taken from its middle. VRN and VRP land on their bars through a row of 17 to 19 cuts on each via level, fewer at the least pitch, so that the ladder current enters without a single cut in series.
 
-Each tap drops through a hole in the Metal2 shield to its segment's head and runs on a 0.3 um Metal3 line across the whole cell, over a Metal2 band 0.5 um wider on each side. The bands meet the Metal2 spines at both edges, where every row's spine stack also ties the capacitor bottom plates on Metal5 to VSS. Each capacitor lies over its own column just above its tap line, and its top plate takes the tap through a stack to TopMetal1. A ptap ring round both columns makes the substrate node of every rppd and is tied to the shield bands where they cross it.
+Each tap drops through a hole in the Metal2 shield to its joint, 1 um above the lower end of its upper head, and runs on a 0.3 um Metal3 line across the whole cell over a Metal2 band 0.5 um wider on each side. The bands meet the Metal2 spine at the left edge. Each capacitor lies over its own column just above its tap line, its top plate takes the tap through a stack to TopMetal1, and its bottom plate runs on Metal5 to the spine. A ptap strip under the columns makes the substrate node of every rppd.
 
-The rows are as far apart as the drawn flash5_slice is tall, 65.91 um today, so the ladder follows the slice when the slice is redrawn. The capacitor of one row must keep clear of the drop of the next, which sets a least pitch of 18.14 um, and a pitch under it is refused. At today's pitch the cell measures 45.22 x 1078.42 um (48,766 um2), over half of the block's area row, because the slice is 3.3 times over its own share. The slice redraw brings the pitch, and with it the ladder, down.
+The rows are as far apart as the drawn flash5_slice is tall, 65.91 um today, so the ladder follows the slice when the slice is redrawn. Two rows of segments must stay 1 um apart, which sets a least pitch of 17.4 um, and a pitch under it is refused. At today's pitch the cell measures 14.93 x 1024.92 um (15,302 um2, the area figure of the `signoff run` of commit 8212492), and at the least pitch 14.93 x 297.27 um. A configuration holding the cell alone passed DRC and LVS at the least pitch and at 25 um and 40 um, run once by hand and not kept as a test.
+
+The block's area plan does not close yet. Sixteen rows of two slices beside the ladder, 31 trim registers and the encoder's 5,000 um2 come to 291,929 um2 at today's slice against the 72,000 um2 that leaves a tenth of the area row spare. The test test_block_plan_fits_the_area_row_with_margin holds this plan and is listed as a miss until the slice redraw brings the comparator to its share.
 
 The decoupling capacitors are single cap_cmim devices drawn by the cmim primitive. The cmim-array primitive splits its units into two matched halves for a ratio, which a lone tap capacitor does not need.
 
+### Settling
+
+A tap capacitor halves the peak of a kick but keeps its charge longer, and a charge still on the tap at the next rising edge moves the next decision. The capacitor is therefore small, so that the loaded ladder settles within the clock period. The ladder bench kicks 1 fC into every tap at each rising edge of a 500 MHz clock and, in the tenth period, reads the largest peak on any tap and the largest residual just before the next edge. The figures come from `signoff sim signoff/flash5.toml ladder` on the extracted netlist at commit 8212492.
+
+| Corner | kick_peak_mv | memory_pct, -40 C to 125 C |
+|---|---|---|
+| tt | 15.1 | 1.39 to 1.50 |
+| ss | 14.3 | 2.61 to 2.80 |
+| ff | 16.0 | 0.62 to 0.67 |
+
+memory_pct is the residual as a share of the peak, and the project's row ladder_memory holds it under 10 %. The peak of 15 mV for each femtocoulomb means that the slices may kick each tap by at most about 0.4 fC a decision to stay within the 6 mV kickback row. The slice's own kick charge has not been measured yet, so the dynamic bench decides whether this capacitor stands. The peak was compared once with the charge over the capacitor, 22.1 mV by hand for 1 fC on 46 fF. The schematic gives 19.2 mV at tt, 27 C in test_kick_peak_matches_charge_over_capacitance, and the extracted netlist less, because the wiring adds to the capacitor.
+
 ### Sign-off
 
-flash5_ladder is a cell of signoff/flash5.toml with parasitics = "c", because Magic's resistance extraction fails on cells without MOS devices. The extracted netlist therefore has no wire resistance, and the jumpers and the bridge are not in it. `make check` runs the shields check on it and on the rppd-ladder primitive. The check traces every TAP net from its label through the metals and vias, and fails unless the VSS shield on Metal2 covers its Metal3 line everywhere outside its own drop holes. The fault shield_missing removes the shield band under the left line of TAP7, and the check must then fail on TAP7.
-
+flash5_ladder is a cell of signoff/flash5.toml with parasitics = "c", because Magic's resistance extraction fails on cells without MOS devices. The extracted netlist therefore has no wire resistance, and the bars, the bridge and the cuts at VRN and VRP are not in it. `make check` runs the shields check on it and on the rppd-ladder primitive. The check traces every TAP net from its label through the metals and vias. It fails unless the VSS shield on Metal2 covers the net's Metal3 line everywhere outside its own drop holes, and unless the net holds nothing larger than a via pad on any metal but its route and the metals where it meets its devices, Metal1 and TopMetal1 here. The fault shield_missing removes the shield band under the left line of TAP7, and the check must then fail on TAP7.
