@@ -1,7 +1,6 @@
 """Guard ring check"""
 
 import argparse
-import json
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import tech
+from .report import CannotRun, box_text as _text, box_values as _box, write as _write
 
 # Supply names a ring's Metal1 net must carry, by ring kind
 SUPPLIES = {"ptap": ("VSS",), "ntap": ("VDD", "VDDA")}
@@ -17,10 +17,6 @@ SUPPLIES = {"ptap": ("VSS",), "ntap": ("VDD", "VDDA")}
 NEEDS = {"npn13G2": "ptap", "nmos": "ptap", "pmos": "ntap"}
 
 DEFAULT_REPORT = "build/rings/report.json"
-
-
-class CannotRun(RuntimeError):
-    """The check could not run, which never counts as a pass."""
 
 
 @dataclass
@@ -53,18 +49,8 @@ class Device:
     reason: str = None
 
 
-def _box(box, dbu):
-    box = box.to_dtype(dbu)
-    return [round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)]
-
-
 def _where(box, dbu):
     return _text(_box(box, dbu))
-
-
-def _text(values):
-    left, bottom, right, top = values
-    return f"({left:g}, {bottom:g}; {right:g}, {top:g})"
 
 
 class Flat:
@@ -327,15 +313,6 @@ def _print(report):
         print(f"rings: {report['failed']} of {total} devices lack a guard ring tied to their supply")
     else:
         print(f"rings: all {total} devices lie in a closed guard ring tied to their supply")
-
-
-def _write(report, path):
-    path = Path(path)
-    try:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(report, indent=2) + "\n")
-    except OSError as error:
-        raise CannotRun(f"report {path} could not be written: {error}") from error
 
 
 def main(argv=None):

@@ -2,7 +2,6 @@
 
 import argparse
 import fnmatch
-import json
 import shlex
 import sys
 from pathlib import Path
@@ -11,10 +10,12 @@ import klayout.db as db
 
 try:
     from .. import route, tech
+    from .report import CannotRun, box_text as _text, box_values as _box, write as _write
 except ImportError:
     # KLayout runs this file as a plain script, so find the package from the file's own place
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
     from annulus import route, tech
+    from annulus.checks.report import CannotRun, box_text as _text, box_values as _box, write as _write
 
 # Cut between each metal and the next one up
 CUTS = (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"),
@@ -29,20 +30,6 @@ PADS = {"Metal1": route.CUT + 2 * route.ENDCAP, "Metal2": route.STACK_PAD, "Meta
         "Metal4": route.STACK_PAD, "Metal5": max(route.TOP_LOWER, route.STACK_PAD), "TopMetal1": route.TOP_UPPER}
 
 DEFAULT_REPORT = "build/shields/report.json"
-
-
-class CannotRun(RuntimeError):
-    """The check could not run, which never counts as a pass."""
-
-
-def _box(box, dbu):
-    box = box.to_dtype(dbu)
-    return [round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)]
-
-
-def _text(values):
-    left, bottom, right, top = values
-    return f"({left:g}, {bottom:g}; {right:g}, {top:g})"
 
 
 def _count(number, noun):
@@ -266,15 +253,6 @@ def _print(report):
     else:
         print(f"shields: all {_count(total, 'tap net')} matching {report['nets']} lie over the {report['ground']} "
               f"shield on {report['shield']}")
-
-
-def _write(report, path):
-    path = Path(path)
-    try:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(report, indent=2) + "\n")
-    except OSError as error:
-        raise CannotRun(f"report {path} could not be written: {error}") from error
 
 
 def main(argv=None):
