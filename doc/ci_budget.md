@@ -20,4 +20,4 @@ The offset bench takes 3.2 CPU seconds per sample at tt, 27 C, just over its lim
 
 The cmim_array figure comes from the extracted netlist instead, because the wiring that extraction adds is part of what that bench measures. It is the CPU time of `ngspice -b run.sp` in the tt folder that `signoff sim signoff/prims.toml cmim_array --corner tt` left at commit 89ad421, 0.15 to 0.22 s over three runs. At the same commit, DRC, LVS and extraction of cmimarray took 12 CPU seconds in `signoff run` on a configuration holding that cell alone, and tests/test_prim_cmim.py and tests/test_prim_cmim_array.py took 4.4 CPU seconds together.
 
-`.ci/run` prints the wall time of `make check` and of each configuration. A clean clone of commit c4e07b4, run as `taskset -c 0,1 .ci/run` with an empty HOME, took 770 s of wall time on 2 cores. Of that, pytest took 285 s, `signoff run signoff/prims.toml` 21 s and `signoff run signoff/flash5.toml` 436 s. A configuration holding flash5_ladder alone, run with `--only drc,lvs,pex` on the same sources on 8 cores, took 9 s of DRC, 2 s of LVS and 2 s of extraction. The shields check takes 0.3 s of wall time on flash5_ladder and 0.15 s on rppdladder, and the shield_missing fault took 2 s in the flash5 run.
+`.ci/run` prints the wall time of `make check` and of each configuration. A clean clone of commit bca1974, run as `taskset -c 0,1 bash .ci/run` with a new empty HOME, took 649 s of wall time on 2 cores. Of that, `signoff run signoff/prims.toml` took 19 s and `signoff run signoff/flash5.toml` 384 s, and pytest 228 s. A configuration holding flash5_ladder alone, run with `--only drc,lvs,pex` at commit 8212492 on 8 cores, took 5 s of DRC and under a second each of LVS and extraction. The shields check takes under half a second on each ladder, and the shield_missing fault took 1 s in the flash5 run.
