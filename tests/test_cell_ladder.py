@@ -13,6 +13,7 @@ from annulus.checks.shields import Nets
 from annulus.layout import ParameterError, new_layout
 from annulus.prims.cmim import capacitance
 from annulus.prims.rppd import resistance
+from geometry import labels
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "xschem" / "flash5_ladder.sch"
@@ -27,13 +28,6 @@ def drawn():
     return layout, result
 
 
-def labels(layout, cell, name):
-    index = layout.find_layer(*tech.LAYERS[name])
-    found = {}
-    for shape in cell.shapes(index).each():
-        if shape.is_text():
-            found[shape.text.string] = (shape.text.x * layout.dbu, shape.text.y * layout.dbu)
-    return found
 
 
 def instances(cell, prefix):
@@ -88,19 +82,19 @@ def test_every_device_is_placed(drawn):
 def test_taps_meet_their_rows_at_both_edges(drawn):
     layout, result = drawn
     print("ladder: tap labels on Metal3 at the left edge, one row per pair")
-    found = labels(layout, result.cell, "Metal3.text")
-    first = found["TAP1"][1] - PITCH
+    found = labels(result.cell, "Metal3.text")
+    first = found["TAP1"].y - PITCH
     for tap in range(1, 16):
-        x, y = found[f"TAP{tap}"]
+        x, y = found[f"TAP{tap}"].x, found[f"TAP{tap}"].y
         assert x == pytest.approx(ladder.HALF)
         assert y == pytest.approx(tap * PITCH + first)
-        assert found[f"TAP{32 - tap}"][1] == pytest.approx(tap * PITCH + first + ladder.OFFSET)
+        assert found[f"TAP{32 - tap}"].y == pytest.approx(tap * PITCH + first + ladder.OFFSET)
 
     # Check that every tap line reaches the right edge too
     width = result.cell.dbbox().right
     metal3 = db.Region(result.cell.begin_shapes_rec(layout.find_layer(*tech.LAYERS["Metal3"])))
     for tap in range(1, 32):
-        y = found[f"TAP{tap}"][1]
+        y = found[f"TAP{tap}"].y
         probe = db.Box(round((width - ladder.HALF - 0.1) / layout.dbu), round(y / layout.dbu) - 1,
                        round((width - ladder.HALF) / layout.dbu), round(y / layout.dbu) + 1)
         assert not (metal3 & db.Region(probe)).is_empty(), f"TAP{tap} does not reach the right edge"
@@ -149,9 +143,9 @@ def new_cell_box(draw):
 def test_ends_and_ground_are_labelled(drawn):
     layout, result = drawn
     print("ladder: VRN, VRP and VSS labels")
-    metal3 = labels(layout, result.cell, "Metal3.text")
-    assert metal3["VRN"][0] < metal3["VRP"][0]
-    assert "VSS" in labels(layout, result.cell, "Metal2.text")
+    metal3 = labels(result.cell, "Metal3.text")
+    assert metal3["VRN"].x < metal3["VRP"].x
+    assert "VSS" in labels(result.cell, "Metal2.text")
     assert sorted(metal3) == sorted(name for name in ladder.ports() if name != "VSS")
 
 

@@ -8,6 +8,7 @@ import pytest
 from annulus import tech
 from annulus.layout import ParameterError, new_layout
 from annulus.prims import DEVICES, cmim
+from geometry import shapes
 
 
 def draw(w, l):
@@ -15,8 +16,6 @@ def draw(w, l):
     return layout, cmim.cmim(layout, w=w, l=l)
 
 
-def region(layout, drawn, name):
-    return db.Region(drawn.cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
 
 
 def test_ports_are_the_two_plates():
@@ -30,11 +29,11 @@ def test_ports_are_the_two_plates():
 def test_plates_enclose_the_vias_and_the_dielectric():
     print("cmim: Vmim array, TV1.d and Mim.c on a 3.2 x 5.005 um capacitor")
     layout, drawn = draw(3.2, 5.005)
-    vias = region(layout, drawn, "Vmim")
+    vias = shapes(drawn.cell, "Vmim")
     assert vias.count() == 2 * 4
-    dielectric = region(layout, drawn, "MIM")
-    top = region(layout, drawn, "TopMetal1")
-    bottom = region(layout, drawn, "Metal5")
+    dielectric = shapes(drawn.cell, "MIM")
+    top = shapes(drawn.cell, "TopMetal1")
+    bottom = shapes(drawn.cell, "Metal5")
     assert vias.inside(dielectric).count() == vias.count()
     assert (vias.sized(round(tech.RULES["TV1.d"] / tech.DBU)) - top).is_empty()
     assert (dielectric.sized(round(tech.RULES["Mim.c"] / tech.DBU)) - bottom).is_empty()

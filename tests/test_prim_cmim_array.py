@@ -14,29 +14,18 @@ from annulus.cli import main
 from annulus.layout import ParameterError, new_layout
 from annulus.prims import cmim, cmim_array
 from annulus.spice import RunFailed, bench, figures_of
+from geometry import labels as labels_of, shapes
 
 
-def shapes(cell, name):
-    layout = cell.layout()
-    index = layout.find_layer(*tech.LAYERS[name])
-    return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
 
 
-def texts(cell, name):
-    layout = cell.layout()
-    index = layout.find_layer(*tech.LAYERS[name])
-    found = {}
-    for shape in cell.shapes(index).each():
-        if shape.is_text():
-            found[shape.text_string] = shape.text_dpos.to_itype(layout.dbu)
-    return found
 
 
 def halves_in_layout(cell):
     """MIM boxes of each half, found from the TopMetal1 shape under the half's label."""
     plates = shapes(cell, "TopMetal1").merged()
     dielectric = shapes(cell, "MIM")
-    labels = texts(cell, "TopMetal1.text")
+    labels = {name: point.to_itype(tech.DBU) for name, point in labels_of(cell, "TopMetal1.text").items()}
     found = {}
     for half in cmim_array.HALVES:
         point = db.Region(db.Box(labels[half], labels[half]).enlarged(1))
@@ -93,7 +82,7 @@ def test_dummies_are_shorted_to_the_bottom_plate():
     plates = shapes(cell, "TopMetal1").merged()
     dielectric = shapes(cell, "MIM")
     assert dielectric.count() == 36
-    labels = texts(cell, "TopMetal1.text")
+    labels = {name: point.to_itype(tech.DBU) for name, point in labels_of(cell, "TopMetal1.text").items()}
     active = db.Region()
     for point in labels.values():
         active += plates.interacting(db.Region(db.Box(point, point).enlarged(1)))
@@ -124,7 +113,7 @@ def test_ports_are_labelled_on_their_metal():
     cell = drawn.cell
     assert [(port.name, port.layer) for port in drawn.ports] == [("A", "TopMetal1"), ("B", "TopMetal1"), ("BOT", "Metal5")]
     for metal, names in (("TopMetal1", ["A", "B"]), ("Metal5", ["BOT"])):
-        labels = texts(cell, f"{metal}.text")
+        labels = {name: point.to_itype(tech.DBU) for name, point in labels_of(cell, f"{metal}.text").items()}
         assert sorted(labels) == names
         for point in labels.values():
             probe = db.Region(db.Box(point, point).enlarged(1))

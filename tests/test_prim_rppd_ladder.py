@@ -14,6 +14,7 @@ from annulus.layout import ParameterError, new_layout
 from annulus.prims import rppd, rppd_ladder
 from annulus.route import STACK_PAD
 from annulus.spice import RunFailed, bench, figures_of, header, run
+from geometry import labels as labels_of, shapes
 
 FIGURES = ("tap_error_seg", "mid_error_seg")
 GRID = round(tech.GRID / tech.DBU)
@@ -28,18 +29,8 @@ def draw(**kwargs):
     return layout, rppd_ladder.rppd_ladder(layout, **kwargs)
 
 
-def shapes(layout, cell, name):
-    index = layout.find_layer(*tech.LAYERS[name])
-    return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
 
 
-def texts(layout, cell, name):
-    """Labels drawn in the cell itself, not in its children, by their text."""
-    index = layout.find_layer(*tech.LAYERS[name])
-    if index is None:
-        return {}
-    return {shape.text.string: shape.text.trans.disp.to_dtype(layout.dbu) for shape in cell.shapes(index).each()
-            if shape.is_text()}
 
 
 # Layout
@@ -57,17 +48,17 @@ def test_ports_and_labels_in_the_top_cell(taps):
     assert heights == sorted(heights)
     edge = round(drawn.cell.dbbox().right - rppd_ladder.MARGIN, 3)
     assert {round(drawn.port(name).box.right, 3) for name in joints} == {edge}
-    labels = texts(layout, drawn.cell, "Metal3.text")
+    labels = labels_of(drawn.cell, "Metal3.text")
     assert sorted(labels) == sorted(joints)
     for name in joints:
         port = drawn.port(name)
         assert port.layer == "Metal3"
         assert port.box.contains(labels[name])
-    vss = texts(layout, drawn.cell, "Metal1.text")
+    vss = labels_of(drawn.cell, "Metal1.text")
     assert list(vss) == ["VSS"]
     x, y = nm(vss["VSS"].x), nm(vss["VSS"].y)
     probe = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
-    assert not shapes(layout, drawn.cell, "Metal1").interacting(probe).is_empty()
+    assert not shapes(drawn.cell, "Metal1").interacting(probe).is_empty()
     assert drawn.port("VSS").box.contains(vss["VSS"])
 
 
@@ -77,8 +68,8 @@ def test_every_route_is_covered_by_its_shield(taps, shield):
     layout, drawn = draw(taps=taps, shield=shield, w=4.0)
     route_metal = tech.METALS[f"m{int(shield[1]) + 1}"][0]
     shield_metal = tech.METALS[shield][0]
-    routes = shapes(layout, drawn.cell, route_metal)
-    metal = shapes(layout, drawn.cell, shield_metal)
+    routes = shapes(drawn.cell, route_metal)
+    metal = shapes(drawn.cell, shield_metal)
 
     # Tell the drop pads, alone in their holes, from the shields
     pads = metal.with_area(0, nm(STACK_PAD) ** 2 + 1, False)
@@ -87,7 +78,7 @@ def test_every_route_is_covered_by_its_shield(taps, shield):
     assert shields.count() == taps + 1
 
     # Tie every shield down to the ring through the via layer below it
-    cuts = shapes(layout, drawn.cell, f"Via{int(shield[1]) - 1}")
+    cuts = shapes(drawn.cell, f"Via{int(shield[1]) - 1}")
     assert shields.not_interacting(cuts).is_empty()
     excused = pads.sized(nm(tech.RULES["Mn.b"]) + GRID)
     assert (routes - shields - excused).is_empty()
@@ -97,12 +88,12 @@ def test_every_route_is_covered_by_its_shield(taps, shield):
 def test_short_segments_merge_neighbouring_shields():
     print("rppd-ladder: 0.5 um segments bring VRN and TAP1, and TAP2 and VRP, closer than Mn.e")
     layout, drawn = draw(taps=3, w=3.19)
-    metal = shapes(layout, drawn.cell, "Metal2")
+    metal = shapes(drawn.cell, "Metal2")
     shields = metal.with_area(nm(STACK_PAD) ** 2 + 1, None, False)
     assert shields.count() == 2
     assert (metal - shields).count() == 4
     assert shields.space_check(nm(rppd_ladder.WIDE_SPACE)).is_empty()
-    routes = shapes(layout, drawn.cell, "Metal3")
+    routes = shapes(drawn.cell, "Metal3")
     assert routes.count() == 4
     for shield in shields.each():
         assert routes.interacting(db.Region(shield)).count() == 2
@@ -111,16 +102,16 @@ def test_short_segments_merge_neighbouring_shields():
 def test_dummies_and_substrate():
     print("rppd-ladder: two dummies beyond the segments, all inside one ptap ring")
     layout, drawn = draw(taps=4)
-    bodies = shapes(layout, drawn.cell, "PolyRes")
+    bodies = shapes(drawn.cell, "PolyRes")
     assert bodies.count() == 4 + 2
-    ring = shapes(layout, drawn.cell, "Activ")
+    ring = shapes(drawn.cell, "Activ")
     assert ring.count() == 1
     assert (bodies - db.Region(ring.bbox())).is_empty()
 
     # Tie both heads of each dummy into the ring's Metal1
-    metal = shapes(layout, drawn.cell, "Metal1")
-    ground = metal.interacting(shapes(layout, drawn.cell, "Cont").interacting(ring))
-    heads = shapes(layout, drawn.cell, "Metal1.pin")
+    metal = shapes(drawn.cell, "Metal1")
+    ground = metal.interacting(shapes(drawn.cell, "Cont").interacting(ring))
+    heads = shapes(drawn.cell, "Metal1.pin")
     assert heads.interacting(ground).count() == 4
 
 

@@ -7,6 +7,7 @@ from annulus import tech
 from annulus.layout import ParameterError, new_layout
 from annulus.prims.shielded import MARGIN, PAD, WIDTH, shielded_route
 from annulus.route import STACK_PAD
+from geometry import shapes
 
 STRAIGHT = [(0, 0), (20, 0)]
 BENT = [(0, 0), (10, 0), (10, 6), (-4, 6)]
@@ -22,9 +23,6 @@ def draw(path, **kwargs):
     return layout, shielded_route(layout, path, **kwargs)
 
 
-def shapes(layout, drawn, name):
-    index = layout.find_layer(*tech.LAYERS[name])
-    return db.Region(drawn.cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
 
 
 def region(box):
@@ -33,7 +31,7 @@ def region(box):
 
 def split(layout, drawn, name, point):
     """Shield band and the drop pad on one metal, told apart by the pad's point."""
-    metal = shapes(layout, drawn, name)
+    metal = shapes(drawn.cell, name)
     probe = db.Region(db.Box(nm(point[0]) - 1, nm(point[1]) - 1, nm(point[0]) + 1, nm(point[1]) + 1))
     pads = metal.interacting(probe)
     return metal - pads, pads
@@ -43,7 +41,7 @@ def split(layout, drawn, name, point):
 def test_shield_is_the_route_grown_by_the_margin(path):
     print(f"shielded: route of {len(path) - 1} segment(s) on Metal3 over Metal2")
     layout, drawn = draw(path)
-    route, shield = shapes(layout, drawn, "Metal3"), shapes(layout, drawn, "Metal2")
+    route, shield = shapes(drawn.cell, "Metal3"), shapes(drawn.cell, "Metal2")
     assert not route.is_empty()
     assert (route - shield).is_empty()
 
@@ -55,9 +53,9 @@ def test_shield_is_the_route_grown_by_the_margin(path):
 def test_shield_above_the_route_covers_it():
     print("shielded: Metal2 route under a Metal4 shield")
     layout, drawn = draw(BENT, layer="m2", shield="m4")
-    route, shield = shapes(layout, drawn, "Metal2"), shapes(layout, drawn, "Metal4")
+    route, shield = shapes(drawn.cell, "Metal2"), shapes(drawn.cell, "Metal4")
     assert (route.sized(nm(MARGIN)) ^ shield).is_empty()
-    assert shapes(layout, drawn, "Metal3").is_empty()
+    assert shapes(drawn.cell, "Metal3").is_empty()
 
 
 @pytest.mark.parametrize("path, end", [(STRAIGHT, "A"), (BENT, "B")])
@@ -74,21 +72,21 @@ def test_drop_leaves_only_the_pad_hole(path, end):
     hole = pads.sized(space)
     assert (shield & hole).is_empty()
     assert not (shield & pads.sized(space + GRID)).is_empty()
-    band = shapes(layout, drawn, "Metal3").sized(nm(MARGIN))
+    band = shapes(drawn.cell, "Metal3").sized(nm(MARGIN))
     assert (band - hole - shield).is_empty()
     assert shield.space_check(space).is_empty()
     assert shield.width_check(nm(tech.RULES["Mn.a"])).is_empty()
 
     # Excuse Mn.b and one grid step round the pad, as the shields check does
-    uncovered = shapes(layout, drawn, "Metal3") - shield - pads.sized(space + GRID)
+    uncovered = shapes(drawn.cell, "Metal3") - shield - pads.sized(space + GRID)
     assert uncovered.is_empty()
-    assert (shapes(layout, drawn, "Metal3") - shield - pads.sized(space - GRID)).area() > 0
+    assert (shapes(drawn.cell, "Metal3") - shield - pads.sized(space - GRID)).area() > 0
 
     # Land the via stack on Metal1 at the port
     port = drawn.port(end)
     assert port.layer == "Metal1"
-    assert (region(port.box) - shapes(layout, drawn, "Metal1")).is_empty()
-    assert shapes(layout, drawn, "Via1").count() == 1 and shapes(layout, drawn, "Via2").count() == 1
+    assert (region(port.box) - shapes(drawn.cell, "Metal1")).is_empty()
+    assert shapes(drawn.cell, "Via1").count() == 1 and shapes(drawn.cell, "Via2").count() == 1
 
 
 def test_narrow_band_keeps_a_ring_round_the_hole():
@@ -99,7 +97,7 @@ def test_narrow_band_keeps_a_ring_round_the_hole():
     assert not (db.Region(shield.bbox()) - shield).interacting(pads).is_empty()
     assert shield.width_check(nm(tech.RULES["Mn.a"])).is_empty()
     assert shield.space_check(nm(tech.RULES["Mn.b"])).is_empty()
-    assert (shapes(layout, drawn, "Metal3") - shield - pads.sized(nm(tech.RULES["Mn.b"]) + GRID)).is_empty()
+    assert (shapes(drawn.cell, "Metal3") - shield - pads.sized(nm(tech.RULES["Mn.b"]) + GRID)).is_empty()
 
 
 @pytest.mark.parametrize("layer, shield, target", [("m4", "m2", "m3"), ("m3", "m4", "m1")])
@@ -107,8 +105,8 @@ def test_drop_that_misses_the_shield_makes_no_hole(layer, shield, target):
     print(f"shielded: route on {layer}, shield on {shield}, drop to {target}")
     layout, drawn = draw(STRAIGHT, layer=layer, shield=shield, drops={"A": target})
     metal = tech.METALS[shield][0]
-    band = shapes(layout, drawn, tech.METALS[layer][0]).sized(nm(MARGIN))
-    assert (band - shapes(layout, drawn, metal)).is_empty()
+    band = shapes(drawn.cell, tech.METALS[layer][0]).sized(nm(MARGIN))
+    assert (band - shapes(drawn.cell, metal)).is_empty()
 
 
 def test_ports():

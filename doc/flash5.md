@@ -218,7 +218,7 @@ Each segment lies turned by 90 degrees, its 16 um width along the column and a h
 
 Each tap drops through a hole in the Metal2 shield to its joint, 1 um above the lower end of its upper head, and runs on a 0.3 um Metal3 line across the whole cell over a Metal2 band 0.5 um wider on each side. The bands meet the Metal2 spine at the left edge. Each capacitor lies over its own column just above its tap line, its top plate takes the tap through a stack to TopMetal1, and its bottom plate runs on Metal5 to the spine. A ptap strip under the columns makes the substrate node of every rppd.
 
-The rows are as far apart as the drawn flash5_slice is tall, 65.91 um today, so the ladder follows the slice when the slice is redrawn. Two rows of segments must stay 1 um apart, which sets a least pitch of 17.4 um, and a pitch under it is refused. At today's pitch the cell measures 14.93 x 1024.92 um (15,302 um2, the area figure of the `signoff run` of commit 8212492), and at the least pitch 14.93 x 297.27 um. A configuration holding the cell alone passed DRC and LVS at the least pitch and at 25 um and 40 um, run once by hand and not kept as a test.
+The rows are as far apart as the drawn flash5_slice is tall, 65.91 um today, so the ladder follows the slice when the slice is redrawn. Two rows of segments must stay 1 um apart, which sets a least pitch of 17.4 um, and a pitch under it is refused. At today's pitch the cell measures 14.93 x 1024.92 um, 15,302 um2 as the area figure of the clean-clone `.ci/run` of commit 88d9634 reports it. At the least pitch it measures 14.93 x 297.27 um, read from a layout drawn by hand at that pitch from the sources of commit 8212492. A configuration holding that cell alone passed DRC and LVS, and so did the cell drawn at 25 um and 40 um. These runs are not kept as tests.
 
 The block's area plan does not close yet. Sixteen rows of two slices beside the ladder, 31 trim registers and the encoder's 5,000 um2 come to 291,929 um2 at today's slice against the 72,000 um2 that leaves a tenth of the area row spare. The test test_block_plan_fits_the_area_row_with_margin holds this plan and is listed as a miss until the slice redraw brings the comparator to its share.
 
