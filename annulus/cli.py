@@ -16,6 +16,24 @@ class Parser(argparse.ArgumentParser):
         raise UsageError(message)
 
 
+def check_output(output):
+    """Refuse, before drawing, an output where the layout or its netlist cannot go."""
+    # Probe in append mode and remove only what the probe made. KLayout reports a failed open as a
+    # bare RuntimeError after the drawing, which would otherwise escape as a traceback.
+    try:
+        output.parent.mkdir(parents=True, exist_ok=True)
+        for path in (output, output.with_suffix(".spice")):
+            existed = path.exists()
+            with open(path, "ab"):
+                pass
+            if not existed:
+                path.unlink()
+    except FileExistsError as error:
+        raise UsageError(f"cannot write {output}: {error.filename} is not a folder") from None
+    except OSError as error:
+        raise UsageError(f"cannot write {output}: {error.strerror}") from None
+
+
 def prim_hbt_pair(args):
     from .prims.hbt_pair import write
 
@@ -68,6 +86,8 @@ def build_parser():
 def main(argv=None):
     try:
         args = build_parser().parse_args(argv)
+        if getattr(args, "output", None):
+            check_output(Path(args.output))
         args.run(args)
     except (UsageError, ParameterError, OSError) as error:
         text = str(error) if not isinstance(error, OSError) else f"{error.strerror}: {error.filename}"

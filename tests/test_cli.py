@@ -48,9 +48,51 @@ def test_unwritable_output_folder_fails(tmp_path, capsys):
     print("cli: output under a file, which cannot be a folder")
     blocker = tmp_path / "blocker"
     blocker.write_text("a file where the folder should be\n")
-    status, error = run(["prim", "hbt-pair", "-o", str(blocker / "pair.gds")], capsys)
+    output = blocker / "pair.gds"
+    status, error = run(["prim", "hbt-pair", "-o", str(output)], capsys)
     assert status == 2
     assert error.startswith("annulus: error:") and error.count("\n") == 1
+    assert f"cannot write {output}: {blocker} is not a folder" in error
+    assert blocker.read_text() == "a file where the folder should be\n"
+
+
+@pytest.mark.parametrize("argv", [
+    ["prim", "hbt-pair", "--nx", "2"],
+    ["prim", "cmim-array", "--units", "2x2"],
+    ["prim", "rppd-ladder", "--taps", "4"],
+])
+def test_output_in_system_folder_fails_in_one_line(argv):
+    print(f"cli: {' '.join(argv)} -o /proc/x.gds refused")
+    result = subprocess.run([sys.executable, "-m", "annulus.cli"] + argv + ["-o", "/proc/x.gds"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2, result.stderr
+    assert result.stderr.startswith("annulus: error: cannot write /proc/x.gds:")
+    assert result.stderr.count("\n") == 1 and "Traceback" not in result.stderr
+    assert "writing" not in result.stdout
+
+
+def test_unwritable_netlist_leaves_no_layout(tmp_path, capsys):
+    print("cli: netlist path taken by a folder, so no layout is written alone")
+    output = tmp_path / "pair.gds"
+    output.with_suffix(".spice").mkdir()
+    status, error = run(["prim", "hbt-pair", "-o", str(output)], capsys)
+    assert status == 2
+    assert error.startswith(f"annulus: error: cannot write {output}:") and error.count("\n") == 1
+    assert not output.exists()
+
+
+def test_drawing_fault_keeps_its_traceback(tmp_path, monkeypatch):
+    print("cli: a fault in the drawing code is raised, not reported as bad input")
+    from annulus.prims import hbt_pair
+
+    def broken(*args, **kwargs):
+        raise RuntimeError("drawing fault")
+
+    monkeypatch.setattr(hbt_pair, "hbt_pair", broken)
+    output = tmp_path / "pair.gds"
+    with pytest.raises(RuntimeError, match="drawing fault"):
+        main(["prim", "hbt-pair", "-o", str(output)])
+    assert sorted(tmp_path.iterdir()) == []
 
 
 def test_installed_script_exits_non_zero():
