@@ -1,4 +1,4 @@
-"""flash5 latch layout: GDS, port labels and device count"""
+"""flash5 latch layout: GDS, port labels, device count, size and track rows"""
 
 import re
 from pathlib import Path
@@ -8,6 +8,7 @@ import pytest
 
 from annulus import cells, tech
 from annulus.cells import latch
+from annulus.layout import new_layout
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "xschem" / "flash5_latch.sch"
@@ -71,7 +72,7 @@ def test_device_count_by_gate_regions(top):
     print("latch: gate regions against the schematic")
     layout, cell = top
     devices = schematic_devices()
-    assert len(devices) == 24
+    assert len(devices) == 27
     activ = region(layout, cell, "Activ")
     poly = region(layout, cell, "GatPoly").merged()
     implant = region(layout, cell, "pSD")
@@ -82,3 +83,40 @@ def test_device_count_by_gate_regions(top):
     assert channels.count() == sum(ng for _, ng in devices)
     assert gates.count() == len(devices)
     assert gates.interacting(implant).count() == sum(1 for kind, _ in devices if kind == "p")
+
+
+def test_cell_stays_compact(top):
+    # 31 comparators share 0.08 mm2, so the latch keeps to 600 um2
+    layout, cell = top
+    box = cell.dbbox()
+    print(f"latch: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.1f} um2")
+    assert box.width() * box.height() <= 600.0
+    assert box.center().x == pytest.approx(0.0, abs=tech.GRID)
+
+
+def test_inputs_lie_on_the_lowest_track_row(top):
+    # The slice takes INP and INN straight down on Metal3, so no track may lie below them
+    print("latch: INP and INN tracks below every other track")
+    layout, cell = top
+    index = layout.find_layer(*tech.LAYERS["Metal3.text"])
+    labels = {shape.text_string: shape.text_dpos for shape in cell.shapes(index).each() if shape.is_text()}
+    tracks = region(layout, cell, "Metal3").merged()
+    lowest = min(polygon.bbox().bottom for polygon in tracks.each()) * layout.dbu
+    for name in ("INP", "INN"):
+        assert labels[name].y - latch.TRACK / 2 == pytest.approx(lowest, abs=tech.GRID)
+
+
+def test_tracks_that_overlap_on_one_row_are_refused(monkeypatch):
+    print("latch: SB and RB put on one track row")
+    rows = {("SB",): ("SB", "RB"), ("RB",): ()}
+    monkeypatch.setattr(latch, "TRACK_ROWS", tuple(rows.get(row, row) for row in latch.TRACK_ROWS))
+    with pytest.raises(RuntimeError, match="tracks SB and RB overlap"):
+        latch.draw(new_layout())
+
+
+def test_net_missing_from_the_track_rows_is_refused(monkeypatch):
+    print("latch: track rows without SZ")
+    rows = tuple(tuple(net for net in row if net != "SZ") for row in latch.TRACK_ROWS)
+    monkeypatch.setattr(latch, "TRACK_ROWS", rows)
+    with pytest.raises(RuntimeError, match="no track row for SZ"):
+        latch.draw(new_layout())

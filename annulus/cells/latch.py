@@ -29,39 +29,50 @@ class Device:
 
 # Devices as in xschem/flash5_latch.sch, terminals D, G, S
 NMOS = {device.name: device for device in (
-    Device("M1", 2.4, 0.13, 2, "TAIL", "CK", "VSS"),
+    Device("M1", 5.0, 0.13, 4, "TAIL", "CLK", "VSS"),
     Device("M2", 5.4, 0.13, 6, "DP", "INP", "TAIL"),
     Device("M3", 5.4, 0.13, 6, "DN", "INN", "TAIL"),
-    Device("M4", 1.65, 0.2, 2, "SB", "RB", "DP"),
-    Device("M5", 1.65, 0.2, 2, "RB", "SB", "DN"),
-    Device("M15", 0.4, 0.13, 1, "Q", "QB", "NQ"),
-    Device("M16", 0.7, 0.2, 1, "NQ", "SB", "VSS"),
-    Device("M19", 0.4, 0.13, 1, "QB", "Q", "NQB"),
-    Device("M20", 0.7, 0.2, 1, "NQB", "RB", "VSS"),
-    Device("M21", 1.0, 0.13, 1, "CKB", "CLK", "VSS"),
-    Device("M23", 0.2, 0.13, 1, "CK", "CKB", "VSS"),
+    Device("M4", 1.65, 0.13, 2, "SB", "RB", "DP"),
+    Device("M5", 1.65, 0.13, 2, "RB", "SB", "DN"),
+    Device("M6", 0.15, 0.13, 1, "S", "SB", "VSS"),
+    Device("M7", 0.15, 0.13, 1, "R", "RB", "VSS"),
+    Device("M8", 0.7, 0.13, 1, "SZ", "S", "VSS"),
+    Device("M9", 0.7, 0.13, 1, "RZ", "R", "VSS"),
+    Device("M10", 0.4, 0.13, 1, "Q", "R", "VSS"),
+    Device("M11", 0.4, 0.13, 1, "QB", "S", "VSS"),
+    Device("M12", 0.15, 0.13, 1, "Q", "QB", "VSS"),
+    Device("M13", 0.15, 0.13, 1, "QB", "Q", "VSS"),
 )}
 PMOS = {device.name: device for device in (
-    Device("M6", 0.8, 0.13, 1, "SB", "RB", "VDD"),
-    Device("M7", 0.8, 0.13, 1, "RB", "SB", "VDD"),
-    Device("M8", 0.45, 0.13, 1, "SB", "CK", "VDD"),
-    Device("M9", 0.45, 0.13, 1, "RB", "CK", "VDD"),
-    Device("M10", 0.25, 0.13, 1, "DP", "CK", "VDD"),
-    Device("M11", 0.25, 0.13, 1, "DN", "CK", "VDD"),
-    Device("M12", 0.15, 0.13, 1, "SB", "CK", "RB"),
-    Device("M13", 0.8, 0.13, 1, "Q", "SB", "VDD"),
-    Device("M14", 0.15, 0.13, 1, "Q", "QB", "VDD"),
-    Device("M17", 0.8, 0.13, 1, "QB", "RB", "VDD"),
-    Device("M18", 0.15, 0.13, 1, "QB", "Q", "VDD"),
-    Device("M22", 0.3, 0.13, 1, "CKB", "CLK", "VDD"),
-    Device("M24", 1.9, 0.13, 2, "CK", "CKB", "VDD"),
+    Device("M14", 0.3, 0.13, 1, "SB", "CLK", "VDD"),
+    Device("M15", 0.3, 0.13, 1, "RB", "CLK", "VDD"),
+    Device("M16", 0.25, 0.13, 1, "DP", "CLK", "VDD"),
+    Device("M17", 0.25, 0.13, 1, "DN", "CLK", "VDD"),
+    Device("M18", 0.5, 0.13, 1, "SB", "S", "VDD"),
+    Device("M19", 0.5, 0.13, 1, "RB", "R", "VDD"),
+    Device("M20", 1.0, 0.13, 1, "S", "SB", "VDD"),
+    Device("M21", 1.0, 0.13, 1, "R", "RB", "VDD"),
+    Device("M22", 0.4, 0.13, 1, "SZ", "S", "VDD"),
+    Device("M23", 0.4, 0.13, 1, "RZ", "R", "VDD"),
+    Device("M24", 1.2, 0.13, 1, "Q", "SZ", "VDD"),
+    Device("M25", 1.2, 0.13, 1, "QB", "RZ", "VDD"),
+    Device("M26", 0.15, 0.13, 1, "Q", "QB", "VDD"),
+    Device("M27", 0.15, 0.13, 1, "QB", "Q", "VDD"),
 )}
 
-# Rows from the axis outwards: the device on the axis, then left and right neighbours.
-# Pairs of equal devices are mirrored about the axis, the clock buffer is not a pair.
-# This pmos order gives the narrowest row of all orders of its pairs.
-NMOS_ROW = ("M1", [("M2", "M3"), ("M4", "M5"), ("M15", "M19"), ("M16", "M20"), ("M21", "M23")])
-PMOS_ROW = ("M12", [("M6", "M7"), ("M14", "M18"), ("M13", "M17"), ("M8", "M9"), ("M10", "M11"), ("M22", "M24")])
+# Rows from the axis outwards: the device on the axis, if any, then left and right neighbours.
+# Every pair is mirrored about the axis, the set side (SB, S, SZ) on the left. M11 and M10 are
+# swapped so that S drives only devices on its own side. Of all orders of the pmos pairs, this one
+# gives the narrowest row, and among those the shortest tracks of SB, RB, S, R, DP, DN and TAIL.
+NMOS_ROW = ("M1", [("M2", "M3"), ("M4", "M5"), ("M6", "M7"), ("M8", "M9"), ("M11", "M10"), ("M12", "M13")])
+PMOS_ROW = (None, [("M18", "M19"), ("M20", "M21"), ("M16", "M17"), ("M14", "M15"), ("M24", "M25"),
+                   ("M22", "M23"), ("M26", "M27")])
+
+# Track rows from the nmos row upwards, nets of one row side by side. SB and RB cross the axis and
+# need a row each: Q below SB and QB above RB give the two the same neighbours. A spare row keeps
+# each of S, R, SB and RB off the long Q and QB tracks, which would add about 1 fF to each.
+TRACK_ROWS = (("INP", "TAIL", "INN"), ("DP", "DN"), ("S", "R"), (), ("Q",), (), ("SB",), (), ("RB",), (),
+              ("QB",), ("SZ", "CLK", "RZ"))
 
 # Gate head above the strap tops, as on the preamp tails
 GATE_POLY = (0.18, 0.48)
@@ -70,6 +81,9 @@ GATE_METAL = (0.20, 0.46)
 GATE_PAD = 0.15
 CONT = tech.RULES["Cnt.a"]
 ENDCAP = tech.RULES["M1.c1"]
+
+# Gate via of the centre device, raised so that its Metal2 pad clears the drain join by Mn.b
+GATE_LIFT = 0.36
 
 # Offset of the gate and source exits beside the outer straps
 LANE = 0.52
@@ -87,16 +101,19 @@ TRACK_PITCH = 0.52
 TRACK_OVERHANG = 0.5
 PAD = 0.29
 
+# Space between two tracks that share a row
+SHARE_GAP = 0.3
+
 # Clearances in um: between neighbouring units, units to their ring, rings to the tracks
 UNIT_GAP = 0.25
 RING_GAP = 0.6
 CHANNEL_GAP = 0.5
 
-# Step and limit of the search that keeps pmos stubs off the nmos stubs
+# Step and limit of the search that keeps pmos stubs off the nmos stubs, and the least distance
+# in x between two stubs that may pass each other in y
 SHIFT_STEP = 0.05
 SHIFT_MAX = 10.0
 STUB_CLEAR = 0.52
-STUB_OVERLAP = 0.35
 
 
 @dataclass
@@ -125,8 +142,11 @@ def _strap_via(cell, strap, y):
     rect(cell, "Metal1", x - PAD / 2, min(strap.bottom, y - STRAP_PAD), x + PAD / 2, y + PAD / 2)
 
 
-def _unit(layout, device, kind, supply):
-    """Draw a device with every terminal brought to a Metal2 exit that leaves upwards."""
+def _unit(layout, device, kind, supply, centred=False):
+    """Draw a device with every terminal brought to a Metal2 exit that leaves upwards.
+
+    A centred device takes its gate up over its middle strap instead of out to a lane.
+    """
     drawn = (nmos if kind == "nmos" else pmos)(layout, w=device.w, l=device.l, ng=device.ng)
     cell = layout.create_cell(f"{NAME}_{device.name}")
     straps, gates = _straps(drawn), _gates(drawn)
@@ -146,10 +166,14 @@ def _unit(layout, device, kind, supply):
         rect(cell, "Cont", centre - CONT / 2, GATE_CONT[0], centre + CONT / 2, GATE_CONT[1])
     rect(cell, "GatPoly", first - GATE_PAD, GATE_POLY[0], last + GATE_PAD, GATE_POLY[1])
 
-    # Run the gate metal out to a lane left of the first strap
-    gate_x = straps[0].center().x - LANE
-    gate_y = sum(GATE_METAL) / 2
-    rect(cell, "Metal1", gate_x, GATE_METAL[0], last + CONT / 2 + ENDCAP, GATE_METAL[1])
+    # Run the gate metal out to a lane left of the first strap, or lift it over the middle strap
+    middle = (straps[0].center().x + straps[-1].center().x) / 2
+    if centred:
+        gate_x, gate_y = middle, GATE_LIFT
+        rect(cell, "Metal1", first - CONT / 2 - ENDCAP, GATE_METAL[0], last + CONT / 2 + ENDCAP, GATE_METAL[1])
+    else:
+        gate_x, gate_y = straps[0].center().x - LANE, sum(GATE_METAL) / 2
+        rect(cell, "Metal1", gate_x, GATE_METAL[0], last + CONT / 2 + ENDCAP, GATE_METAL[1])
     via(cell, "Metal1", "Metal2", gate_x, gate_y)
     exits.append((device.g, gate_x, gate_y))
 
@@ -180,7 +204,6 @@ def _unit(layout, device, kind, supply):
         rect(cell, "Metal1", sources[0].left, top - COMB_HEIGHT, comb_x, top)
         via(cell, "Metal1", "Metal2", comb_x, comb_y)
         exits.append((device.s, comb_x, comb_y))
-    middle = (straps[0].center().x + straps[-1].center().x) / 2
     return Unit(device, cell, exits, supplies, middle)
 
 
@@ -206,16 +229,19 @@ def _snap(box):
 class Row:
     """Devices placed outwards from the axis at x = 0, head bases on one line.
 
-    A row placed after another keeps its stubs STUB_CLEAR from the stubs of the
-    other wherever the two could meet across the tracks, shifting a pair outwards
-    by SHIFT_STEP until they are clear.
+    The pmos row is placed after the nmos row. A pmos stub may come within STUB_CLEAR
+    of an nmos stub only where the nmos net's track lies below the pmos net's, so that
+    the two stubs end before they meet, or where both are one net at one x. A pair is
+    shifted outwards by SHIFT_STEP until its stubs keep to this.
     """
 
-    def __init__(self, cell, flip, base_y, tracks, blocked=()):
-        self.cell, self.flip, self.base_y = cell, flip, base_y
-        self.tracks, self.blocked = tracks, list(blocked)
+    def __init__(self, flip, rows, blocked=()):
+        self.flip, self.rows, self.blocked = flip, rows, list(blocked)
+        self.base_y = 0.0
         self.placed = []
-        self.left = self.right = 0.0
+
+        # Start a row without a centre device so that its first pair lies UNIT_GAP apart
+        self.left = self.right = -UNIT_GAP / 2
 
     def trans(self, x, mirror):
         # Mirror in x for the right partner, in y for the pmos row
@@ -223,78 +249,87 @@ class Row:
             return db.DTrans(2, False, x, self.base_y) if mirror else db.DTrans(0, True, x, self.base_y)
         return db.DTrans(2, True, x, self.base_y) if mirror else db.DTrans(0, False, x, self.base_y)
 
-    def stubs(self, unit, trans):
-        found = []
-        for net, x, y in unit.exits:
-            point = trans * db.DPoint(x, y)
-            track = self.tracks[net]
-            found.append((net, point.x, min(point.y, track), max(point.y, track)))
-        return found
-
-    def clear(self, stubs):
-        for net, x, low, high in stubs:
-            for other, x2, low2, high2 in self.blocked:
-                if other == net and abs(x - x2) < tech.DBU:
+    def clear(self, unit, x, mirror):
+        trans = self.trans(x, mirror)
+        for net, exit_x, exit_y in unit.exits:
+            point_x = (trans * db.DPoint(exit_x, exit_y)).x
+            for other, other_x in self.blocked:
+                if abs(point_x - other_x) >= STUB_CLEAR:
                     continue
-                if abs(x - x2) < STUB_CLEAR and low < high2 + STUB_OVERLAP and low2 < high + STUB_OVERLAP:
+                if other == net and abs(point_x - other_x) < tech.DBU:
+                    continue
+                if other == net or self.rows[other] >= self.rows[net]:
                     return False
         return True
 
-    def put(self, unit, trans):
-        self.cell.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
-        self.placed.append((unit, trans))
-        return trans * unit.cell.dbbox()
+    def put(self, unit, x, mirror):
+        self.placed.append((unit, x, mirror))
+        return self.trans(x, mirror) * unit.cell.dbbox()
 
     def centre(self, unit):
         # Slide the lone device off the axis, alternately right and left, until its stubs are clear
         for step in range(int(SHIFT_MAX / SHIFT_STEP) + 1):
-            shift = (step + 1) // 2 * SHIFT_STEP * (1 if step % 2 else -1)
-            trans = self.trans(shift - unit.middle, False)
-            if self.clear(self.stubs(unit, trans)):
+            x = (step + 1) // 2 * SHIFT_STEP * (1 if step % 2 else -1) - unit.middle
+            if self.clear(unit, x, False):
                 break
         else:
             raise RuntimeError(f"no clear place for {unit.device.name}")
-        placed = self.put(unit, trans)
+        placed = self.put(unit, x, False)
         self.left, self.right = placed.left, placed.right
+
+    def shifts(self, unit, reach):
+        """Shifts from reach outwards in steps, and each shift that sets an exit on a stub of its own net."""
+        found = {round(reach + step * SHIFT_STEP, 6) for step in range(int(SHIFT_MAX / SHIFT_STEP) + 1)}
+        right = unit.cell.dbbox().right
+        for net, exit_x, _ in unit.exits:
+            for other, other_x in self.blocked:
+                shift = -(other_x - exit_x) - right
+                if other == net and reach <= shift <= reach + SHIFT_MAX:
+                    found.add(round(shift, 6))
+        return sorted(found)
 
     def pair(self, left, right, matched):
         reach = max(-self.left, self.right) + UNIT_GAP
-        for step in range(int(SHIFT_MAX / SHIFT_STEP) + 1):
-            shift = reach + step * SHIFT_STEP
+        for shift in self.shifts(left, reach):
             left_x = -shift - left.cell.dbbox().right
-            left_trans = self.trans(left_x, False)
-            if matched:
-                right_trans = self.trans(-left_x, True)
-            else:
-                right_trans = self.trans(shift + right.cell.dbbox().right, True)
-            if self.clear(self.stubs(left, left_trans)) and self.clear(self.stubs(right, right_trans)):
+            right_x = -left_x if matched else shift + right.cell.dbbox().right
+            if self.clear(left, left_x, False) and self.clear(right, right_x, True):
                 break
         else:
             raise RuntimeError(f"no clear place for {left.device.name} and {right.device.name}")
-        self.left = min(self.left, self.put(left, left_trans).left)
-        self.right = max(self.right, self.put(right, right_trans).right)
+        self.left = min(self.left, self.put(left, left_x, False).left)
+        self.right = max(self.right, self.put(right, right_x, True).right)
 
-    def all_stubs(self):
-        return [stub for unit, trans in self.placed for stub in self.stubs(unit, trans)]
+    def units(self):
+        return [(unit, self.trans(x, mirror)) for unit, x, mirror in self.placed]
+
+    def insert(self, cell):
+        for unit, trans in self.units():
+            cell.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
+
+    def exits(self):
+        for unit, trans in self.units():
+            for net, x, y in unit.exits:
+                yield net, trans * db.DPoint(x, y)
 
     def bound(self):
-        return bound([trans * unit.cell.dbbox() for unit, trans in self.placed])
+        return bound([trans * unit.cell.dbbox() for unit, trans in self.units()])
 
 
-def _order(nmos_units, pmos_units):
-    """Stack the tracks so that nets mostly on the nmos row lie nearest to it."""
-    lean = {}
-    for units, weight in ((nmos_units, -1), (pmos_units, 1)):
-        for unit in units.values():
-            for net, _, _ in unit.exits:
-                lean.setdefault(net, []).append(weight)
-    return sorted(lean, key=lambda net: (sum(lean[net]) / len(lean[net]), net))
+def _spans(placed_rows):
+    """Extent in x of each net's track, from its exits in the placed rows."""
+    xs = {}
+    for row in placed_rows:
+        for net, point in row.exits():
+            xs.setdefault(net, []).append(point.x)
+    return {net: (min(found) - TRACK_OVERHANG, max(found) + TRACK_OVERHANG) for net, found in xs.items()}
 
 
-def _build(cell, row_spec, units, flip, base_y, tracks, blocked=()):
-    row = Row(cell, flip, base_y, tracks, blocked)
+def _build(row_spec, units, flip, rows, blocked=()):
+    row = Row(flip, rows, blocked)
     centre, pairs = row_spec
-    row.centre(units[centre])
+    if centre:
+        row.centre(units[centre])
     for left, right in pairs:
         a, b = units[left].device, units[right].device
         row.pair(units[left], units[right], (a.w, a.l, a.ng) == (b.w, b.l, b.ng))
@@ -303,51 +338,63 @@ def _build(cell, row_spec, units, flip, base_y, tracks, blocked=()):
 
 def draw(layout):
     cell = layout.create_cell(NAME)
-    nmos_units = {name: _unit(layout, device, "nmos", "VSS") for name, device in NMOS.items()}
+    nmos_units = {name: _unit(layout, device, "nmos", "VSS", name == NMOS_ROW[0]) for name, device in NMOS.items()}
     pmos_units = {name: _unit(layout, device, "pmos", "VDD") for name, device in PMOS.items()}
-    nets = _order(nmos_units, pmos_units)
+
+    # Refuse a net that has no track row
+    rows = {net: index for index, names in enumerate(TRACK_ROWS) for net in names}
+    nets = {net for unit in list(nmos_units.values()) + list(pmos_units.values()) for net, _, _ in unit.exits}
+    missing = sorted(nets - set(rows))
+    if missing:
+        raise RuntimeError(f"no track row for {', '.join(missing)}")
+
+    # Place both rows in x, the pmos row clear of the nmos stubs
+    lower = _build(NMOS_ROW, nmos_units, False, rows)
+    upper = _build(PMOS_ROW, pmos_units, True, rows, [(net, point.x) for net, point in lower.exits()])
+
+    # Check that the tracks of each row lie clear of one another
+    spans = _spans((lower, upper))
+    for names in TRACK_ROWS:
+        for first, second in zip(names, names[1:]):
+            if spans[first][1] + SHARE_GAP > spans[second][0]:
+                raise RuntimeError(f"tracks {first} and {second} overlap on their row")
 
     # Fix the nmos ring first, since its top sets where the tracks start
     head = max(unit.cell.dbbox().top for unit in nmos_units.values())
     nmos_top = _up(head + RING_GAP)
     first_track = nmos_top + ring_width("ptap") + CHANNEL_GAP + TRACK / 2
-    tracks = {net: first_track + index * TRACK_PITCH for index, net in enumerate(nets)}
+    tracks = {net: first_track + row * TRACK_PITCH for net, row in rows.items()}
 
-    # Place the nmos row with head bases on y = 0
-    lower = _build(cell, NMOS_ROW, nmos_units, False, 0.0, tracks)
+    # Turn the pmos row over above the tracks
+    pmos_head = max(unit.cell.dbbox().top for unit in pmos_units.values())
+    pmos_bottom = max(tracks.values()) + TRACK / 2 + CHANNEL_GAP + ring_width("ntap")
+    upper.base_y = _up(pmos_bottom + RING_GAP + pmos_head)
+    lower.insert(cell)
+    upper.insert(cell)
+
+    # Ring each row
     nmos_inner = _snap(_centred(lower.bound().enlarged(RING_GAP)))
     nmos_ring = ring(layout, nmos_inner, ring_width("ptap"), "ptap", name=f"{NAME}_ring_n")
     cell.insert(db.DCellInstArray(nmos_ring.cell.cell_index(), db.DTrans()))
-
-    # Place the pmos row turned over above the tracks, clear of the nmos stubs
-    pmos_head = max(unit.cell.dbbox().top for unit in pmos_units.values())
-    pmos_bottom = tracks[nets[-1]] + TRACK / 2 + CHANNEL_GAP + ring_width("ntap")
-    base_y = _up(pmos_bottom + RING_GAP + pmos_head)
-    upper = _build(cell, PMOS_ROW, pmos_units, True, base_y, tracks, lower.all_stubs())
     pmos_inner = _snap(_centred(upper.bound().enlarged(RING_GAP)))
     pmos_ring = ring(layout, pmos_inner, ring_width("ntap"), "ntap", name=f"{NAME}_ring_p")
     cell.insert(db.DCellInstArray(pmos_ring.cell.cell_index(), db.DTrans()))
 
     # Drop the supply sources onto their rings
     for row, edge in ((lower, nmos_inner.bottom - 0.1), (upper, pmos_inner.top + 0.1)):
-        for unit, trans in row.placed:
+        for unit, trans in row.units():
             for strap in unit.supply:
                 box = trans * strap
                 rect(cell, "Metal1", box.left, min(box.bottom, edge), box.right, max(box.top, edge))
 
     # Run every exit on Metal2 to its net's Metal3 track
-    spans = {}
     for row in (lower, upper):
-        for unit, trans in row.placed:
-            for net, x, y in unit.exits:
-                point = trans * db.DPoint(x, y)
-                wire(cell, "Metal2", [(point.x, point.y), (point.x, tracks[net])], STUB)
-                via(cell, "Metal2", "Metal3", point.x, tracks[net])
-                spans.setdefault(net, []).append(point.x)
+        for net, point in row.exits():
+            wire(cell, "Metal2", [(point.x, point.y), (point.x, tracks[net])], STUB)
+            via(cell, "Metal2", "Metal3", point.x, tracks[net])
     pins = {}
-    for net, xs in spans.items():
-        y = tracks[net]
-        pins[net] = wire(cell, "Metal3", [(min(xs) - TRACK_OVERHANG, y), (max(xs) + TRACK_OVERHANG, y)], TRACK)[0]
+    for net, (low, high) in spans.items():
+        pins[net] = wire(cell, "Metal3", [(low, tracks[net]), (high, tracks[net])], TRACK)[0]
     pins["VSS"] = nmos_ring.port("TAP").box
     pins["VDD"] = pmos_ring.port("TAP").box
 
