@@ -69,8 +69,9 @@ PMOS_ROW = (None, [("M18", "M19"), ("M20", "M21"), ("M16", "M17"), ("M14", "M15"
                    ("M22", "M23"), ("M26", "M27")])
 
 # Track rows from the nmos row upwards, nets of one row side by side. SB and RB cross the axis and
-# need a row each: Q below SB and QB above RB give the two the same neighbours. A spare row keeps
-# each of S, R, SB and RB off the long Q and QB tracks, which would add about 1 fF to each.
+# need a row each: Q below SB and QB above RB give the two the same neighbours. Spare rows keep SB,
+# RB, S and R off one another and off the long Q and QB tracks. Without them SB and RB each carried
+# about 5 fF more wiring, and each fF there costs about 35 ps of clock-to-Q at ss, -40 C.
 TRACK_ROWS = (("INP", "TAIL", "INN"), ("DP", "DN"), ("S", "R"), (), ("Q",), (), ("SB",), (), ("RB",), (),
               ("QB",), ("SZ", "CLK", "RZ"))
 
