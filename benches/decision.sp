@@ -38,8 +38,15 @@ Vtb2 tb2 0 {vdd}
 Vtb3 tb3 0 {vdd}
 Vtb4 tb4 0 0
 
-* 500 MHz clock, rising through VDD/2 at 1, 3, 5, 7 and 9 ns
-Vclk clk 0 pulse(0 {vdd} 0.99n 20p 20p 0.98n 2n)
+* Ideal 500 MHz clock, rising through VDD/2 at 1, 3, 5, 7 and 9 ns
+Vclk clks 0 pulse(0 {vdd} 0.99n 20p 20p 0.98n 2n)
+
+* Clock leaf on its own supply: two sg13_lv inverters into the slice CLK pin, which reaches the latch tail directly
+Vleaf vleaf 0 {vdd}
+XMleafn1 clkb clks 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMleafp1 clkb clks vleaf vleaf sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+XMleafn2 clk clkb 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XMleafp2 clk clkb vleaf vleaf sg13_lv_pmos w=2.0u l=0.13u ng=2 m=1
 
 * Zero-volt sources read the slice's own supply currents
 Vslice_a vdda vdda_slice 0
@@ -50,7 +57,8 @@ Cqb qb 0 5f
 
 * Start each operating point near its solution. Without the emitter and collector nodes, some mismatch samples
 * at -40 C and 125 C lose the npn13G2 thermal nodes to NaN and the operating point fails.
-.nodeset v(vbn)=0.45 v(vbc)=0.75 v(vbt)=0.45 v(q)=0 v(qb)={vdd} v(x1.ea)=0.85 v(x1.eb)=0.85 v(x1.outp)=1.45 v(x1.outn)=1.45
+* Without the clock leaf's nodes, the operating point at tt, 27 C fails the same way.
+.nodeset v(vbn)=0.45 v(vbc)=0.75 v(vbt)=0.45 v(clkb)={vdd} v(clk)=0 v(q)=0 v(qb)={vdd} v(x1.ea)=0.85 v(x1.eb)=0.85 v(x1.outp)=1.45 v(x1.outn)=1.45
 
 .control
 * Declare every variable before the first analysis, so that each one lives in the constant plot
@@ -71,6 +79,7 @@ let threshold_mv = 0
 let period = 2e-9
 let islice_vdda_ua = 0
 let islice_vdd_ua = 0
+let islice_ua = 0
 
 * Find the threshold with the clock held low: sweep +-50 mV around 375 mV and bisect the sweep
 alter vclk pulse = [ 0 0 0.99n 20p 20p 0.98n 2n ]
@@ -107,13 +116,15 @@ alter vclk pulse = [ 0 $&supply 0.99n 20p 20p 0.98n 2n ]
 alter vdiff pwl = [ 0 -0.4 4.49n -0.4 4.5n $&up 5.2n $&up 5.21n 0.4 8.49n 0.4 8.5n $&down ]
 tran 1p 11n 0 10p
 
-* Average the slice currents over the five clock periods from 1 ns to 11 ns
+* Average the slice currents over the five clock periods from 1 ns to 11 ns, without the leaf's
 meas tran ianalog avg i(vslice_a) from=1n to=11n
 meas tran idigital avg i(vslice_d) from=1n to=11n
 let islice_vdda_ua = ianalog * 1e6
 let islice_vdd_ua = idigital * 1e6
+let islice_ua = islice_vdda_ua + islice_vdd_ua
 
-* Score each decision at the end of its period; a wrong or missing one costs a full period
+* Score each decision at the end of its period; a wrong or missing one costs a full period.
+* Time it from the slice CLK pin, after the leaf.
 meas tran qbefore_up find v(q) at=4.9n
 meas tran qup find v(q) at=6.9n
 meas tran qbefore_down find v(q) at=8.9n
@@ -132,6 +143,6 @@ let tdec_ps = tdec_up_ps
 if tdec_down_ps > tdec_up_ps
   let tdec_ps = tdec_down_ps
 end
-print tdec_ps tdec_up_ps tdec_down_ps vcm_latch_v threshold_mv islice_vdda_ua islice_vdd_ua
+print tdec_ps tdec_up_ps tdec_down_ps vcm_latch_v threshold_mv islice_vdda_ua islice_vdd_ua islice_ua
 .endc
 .end

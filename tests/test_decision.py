@@ -5,7 +5,8 @@ import pytest
 from annulus.prims import rppd
 from annulus.spice import RunFailed, bench, figures_of, netlist
 
-FIGURES = ("tdec_ps", "tdec_up_ps", "tdec_down_ps", "vcm_latch_v", "threshold_mv", "islice_vdda_ua", "islice_vdd_ua")
+FIGURES = ("tdec_ps", "tdec_up_ps", "tdec_down_ps", "vcm_latch_v", "threshold_mv", "islice_vdda_ua", "islice_vdd_ua",
+           "islice_ua")
 PERIOD_PS = 2000
 
 
@@ -86,4 +87,9 @@ def test_common_mode_and_currents_match_hand_values(tmp_path, slice_netlist):
     analog = 2 * 30 + 2 * 30 / 4 + 32 * 0.4
     print(f"decision: islice_vdda_ua {figures['islice_vdda_ua']:.1f} uA, hand {analog:.1f} uA")
     assert figures["islice_vdda_ua"] == pytest.approx(analog, rel=0.15)
+
+    # Take the slice current as the sum of its two supplies, without the clock leaf's
+    print(f"decision: islice_ua {figures['islice_ua']:.1f} uA, VDDA {figures['islice_vdda_ua']:.1f} uA "
+          f"and VDD {figures['islice_vdd_ua']:.1f} uA")
+    assert figures["islice_ua"] == pytest.approx(figures["islice_vdda_ua"] + figures["islice_vdd_ua"], abs=0.01)
     assert figures["tdec_ps"] < PERIOD_PS
