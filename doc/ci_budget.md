@@ -6,11 +6,14 @@ CI ends within 60 minutes on 2 cores. This table holds the CPU seconds of each b
 |---|---|---|---|---|---|---|
 | preamp | flash5_preamp | 0.6 s | 0.3 s | 0.3 s | 9 | 0.1 |
 | offset | flash5_slice | 9.3 s | 3.2 s | 4.2 s | 9 x 20 samples | 17 |
-| decision | flash5_slice | 7.5 s | 4.2 s | 4.0 s | 9 | 0.8 |
+| decision | flash5_slice | 3.9 s | 2.3 s | 2.3 s | 9 | 0.4 |
+| latch | flash5_latch | 2.6 s | 2.7 s | 2.7 s | 9 | 0.4 |
 | pair | hbtpair | | | | 3 and 20 samples | under 0.5 |
 | cmim_array | cmimarray | | 0.2 s | | 3 and 20 samples | under 0.5 |
 | rppd_ladder | rppdladder | 0.15 s | 0.16 s | 0.17 s | 3 x 20 samples | 0.2 |
 | ladder | flash5_ladder | | 0.16 s | | 9 | under 0.1 |
+
+The latch and decision figures are the mean user CPU time of three and two reruns of `ngspice -b run.sp`, with the .spiceinit that signoff writes and one thread, in the tt folders that `signoff sim signoff/flash5.toml latch --schematic --corner tt` and the same command for decision left at commit 9cd30b2. The decision bench then had the clock leaf and the redrawn latch. The latch deck runs two transients of 33 ns, the pattern at 10 mV and at 1 mV. tests/test_latch.py runs it eight times and a single-decision deck once, 19 CPU seconds in all, and tests/test_decision.py takes 14 CPU seconds.
 
 The ladder figure is the user CPU time of `ngspice -b run.sp` in a 27 C folder that `signoff sim signoff/flash5.toml ladder` left at commit 8212492, on the extracted netlist. Its test, test_kick_peak_matches_charge_over_capacitance, runs the bench once on the schematic in about a second.
 

@@ -115,7 +115,7 @@ The input pairs alone account for 5.17 and 6.86 mV of the npn13G2 share by the h
 
 ### Decision time
 
-The decision bench finds the threshold with the clock held low, then steps the input from the opposite full scale to 1 mV past it 500 ps before a rising edge, once upward and once downward. It times CLK rising through VDD/2 to Q through VDD/2 and reports the slower polarity, and a wrong or missing decision counts one full period of 2000 ps. The figures come from the `signoff run signoff/flash5.toml` of this commit.
+The decision bench finds the threshold with the clock held low, then steps the input from the opposite full scale to 1 mV past it 500 ps before a rising edge, once upward and once downward. It times CLK rising through VDD/2 to Q through VDD/2 and reports the slower polarity, and a wrong or missing decision counts one full period of 2000 ps. The figures come from the `signoff run signoff/flash5.toml` of this commit. They and the rest of this section predate the latch redraw of commit ef322c2 and the clock leaf, and the section Latch bench below gives the decision bench's figures with both.
 
 | Corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
@@ -175,6 +175,63 @@ At ff, 125 C with the 500 MHz clock one slice draws 92.5 uA from VDDA and 73.9 u
 | sum before encoder and clock tree | | 5.42 mA |
 
 Against the 6 mA row this leaves 0.58 mA for the encoder and the clock tree, which the design review measured at about 0.6 mA for the clock tree alone, and no room for the 0.5 mA margin that the budget asks. The VDD share is the one to cut: the latch takes 41.8 uA of it at ff, 125 C in one run of benches/latch.sp by hand at VDD 1.32 V, 1.27 V input common mode and 10 mV, which is not kept as a test, and the second-stage tail carries a copy of the 30 uA reference. The two add to about 72 uA against the 73.9 uA of the slice, which checks the VDD figure. The test test_common_mode_and_currents_match_hand_values checks the VDDA figure at tt, 27 C, 81.3 uA against a hand sum of 87.8 uA from the mirror ratios.
+
+### Latch bench
+
+benches/latch.sp holds flash5_latch alone, as the slice drives it. An ideal 500 MHz clock passes through a clock leaf of two sg13_lv inverters into the CLK pin, which reaches the tail M1 and the precharge devices directly. The leaf has its own supply, so that the VDD source carries the latch alone. Each input comes from its own source at a common mode of VDD - 0.05 V through 3.4 kOhm, the second-stage load R3 or R4 of the slice, so that kickback shows on the pin. Q and QB each carry 2 fF.
+
+| Leaf stage | NMOS | PMOS |
+|---|---|---|
+| first inverter | w = 0.5 um, ng = 1 | w = 1.0 um, ng = 1 |
+| second inverter, into CLK | w = 1.0 um, ng = 1 | w = 2.0 um, ng = 2 |
+
+Every leaf device has l = 0.13 um. The decision bench drives the slice CLK pin through the same leaf, and times tdec_ps from that pin.
+
+The input follows the pattern ++-- over 16 rising edges, where + means INP above INN. An input that simply alternates at every edge would hide memory of the last decision, because memory that makes the latch toggle looks like speed. The bench runs the pattern at 10 mV, then resets and runs it again at 1 mV. It scores every edge just before the next one, and times each edge where the decision changes from the CLK pin through VDD/2 to the later of Q and QB through VDD/2. A wrong or missing decision counts one full period of 2000 ps.
+
+| Figure | Meaning |
+|---|---|
+| tq10_ps, tq1_ps | worst clock-to-Q at 10 mV and at 1 mV |
+| reset_mv | largest shortfall from VDD of DP, DN, SB and RB at the end of a low half, worst edge of both runs |
+| kickback_mv | largest deviation of either input pin from its source, over both runs |
+| ivdd_ua | mean latch current from VDD over the 10 mV run |
+| clk_load_ff | charge into the CLK pin on the last rising edge of the 10 mV run, divided by VDD |
+
+The bench reads reset_mv as the ideal clock starts to rise, one leaf delay before the pin follows. Later in the rise the pin lifts the precharged nodes above VDD through the gate overlap of the precharge devices, which would read as a negative shortfall.
+
+The figures below come from `signoff sim signoff/flash5.toml latch --schematic --corner C --at temp=T` at the nine points, at commit 9cd30b2. Every decision was right at every point.
+
+| Corner | Temperature | tq10_ps | tq1_ps | reset_mv | kickback_mv | ivdd_ua | clk_load_ff |
+|---|---|---|---|---|---|---|---|
+| tt | -40 C | 181.0 | 220.7 | 1.30 | 364.9 | 29.2 | 10.17 |
+| tt | 27 C | 181.9 | 223.1 | 1.73 | 371.7 | 29.4 | 10.19 |
+| tt | 125 C | 189.6 | 233.5 | 2.42 | 367.9 | 30.7 | 10.28 |
+| ss | -40 C | 280.6 | 336.6 | 2.20 | 241.5 | 24.7 | 9.28 |
+| ss | 27 C | 278.4 | 337.5 | 3.00 | 244.7 | 24.8 | 9.31 |
+| ss | 125 C | 283.8 | 350.7 | 4.20 | 248.5 | 25.9 | 9.45 |
+| ff | -40 C | 127.2 | 155.1 | 0.84 | 505.2 | 34.4 | 11.06 |
+| ff | 27 C | 128.6 | 156.8 | 1.10 | 497.9 | 34.8 | 11.07 |
+| ff | 125 C | 134.8 | 161.8 | 1.56 | 473.3 | 36.6 | 11.14 |
+
+On the schematic the stretch rows latch_reset, latch_clock_to_q_10mv and latch_clock_to_q_1mv are met at all nine points, with the least margin at ss, 125 C. latch_kickback is missed at all nine, by 2.4 to 5 times its 100 mV. A probe added to a copy of the tt, 27 C deck of that commit found the deepest excursion of the 1 mV run to be a dip of INP by 369 mV on the first rising clock edge. Its cause has not been studied yet. In the runs at tt, the delays of all the changing edges of one run agree within 0.01 ps, so the pattern shows no memory of the last decision on the schematic.
+
+The test test_clock_to_q_matches_a_single_decision compares tq10_ps with a separate deck that holds a fixed 10 mV input and gives one rising edge of an ideal clock after 5 ns of reset. At tt, 27 C that deck gives 173.8 ps against 181.9 ps from the bench, 4.4 % apart.
+
+The decision bench with the leaf gives the figures below, from `signoff sim signoff/flash5.toml decision --schematic --corner C --at temp=T` at commit 9cd30b2. islice_ua is the slice's mean current from VDDA and VDD together, without the leaf.
+
+| Corner | Temperature | tdec_ps | islice_ua | vcm_latch_v |
+|---|---|---|---|---|
+| tt | -40 C | 220.3 | 133.1 | 1.154 |
+| tt | 27 C | 228.5 | 140.0 | 1.150 |
+| tt | 125 C | 248.5 | 151.2 | 1.145 |
+| ss | -40 C | 344.0 | 122.1 | 1.036 |
+| ss | 27 C | 357.6 | 128.4 | 1.031 |
+| ss | 125 C | 392.6 | 138.6 | 1.025 |
+| ff | -40 C | 155.9 | 145.5 | 1.274 |
+| ff | 27 C | 162.4 | 153.5 | 1.271 |
+| ff | 125 C | 170.2 | 163.2 | 1.267 |
+
+decision_time holds at all nine points on the schematic, with 7 ps to spare at ss, 125 C. The project's stretch row slice_current, at most 144 uA for one comparator, is missed at tt, 125 C and at all three ff points, by up to 19.2 uA at ff, 125 C.
 
 ## Layouts of the slice cells
 
