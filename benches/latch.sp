@@ -120,6 +120,9 @@ while pass < 2
       let delay = period * 1e12
     else
       if change
+        * A crossing that is missing, or came before the pin rose, leaves the whole window
+        let q_cross = late
+        let qb_cross = late
         meas tran q_cross when v(q)=half cross=last from=clock_half to=late
         meas tran qb_cross when v(qb)=half cross=last from=clock_half to=late
         let delay = (max(q_cross, qb_cross) - clock_half) * 1e12

@@ -39,7 +39,7 @@ X1 vinp vinn vtp vtn clk t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vbn vbc vbt q qb vdd
 
 * Start each operating point near its solution. Without the emitter and collector nodes, some mismatch samples
 * at -40 C and 125 C lose the npn13G2 thermal nodes to NaN and the operating point fails.
-.nodeset v(vbn)=0.45 v(vbc)=0.75 v(vbt)=0.45 v(q)=0 v(qb)={vdd} v(x1.ea)=0.85 v(x1.eb)=0.85 v(x1.outp)=1.45 v(x1.outn)=1.45
+.nodeset v(vbn)=0.45 v(vbc)=0.75 v(vbt)=0.45 v(q)=0 v(qb)={vdd} v(x1.ea)=0.85 v(x1.eb)=0.85 v(x1.outp)=1.45 v(x1.outn)=1.45 v(x1.x1.sb)={vdd} v(x1.x1.rb)={vdd} v(x1.x1.s)=0 v(x1.x1.r)=0 v(x1.x1.sz)={vdd} v(x1.x1.rz)={vdd}
 
 .control
 * Declare every variable before the first analysis, so that each one lives in the constant plot

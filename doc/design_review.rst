@@ -127,3 +127,23 @@ One fresh reviewer read flash5_ladder and the primitives under it at commit 0acd
      - Each end lands on its bar through a row of 17 to 19 cuts on each via level.
      - test_reference_ends_land_through_rows_of_cuts.
 
+
+Review of the slice plan
+------------------------
+
+One fresh reviewer read the requirements, the locked limits, the architecture, the slice datasheet as built and the issues that follow it. It worked by arithmetic and ran no simulation. The rows below keep its findings as the project acts on them, numbered as the review numbers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 32 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - At ff, 125 C the slice shares add to 5.42 mA, the ladder is nearer 0.22 mA with bcs rppd, and the clock tree adds about 0.6 mA, so flash5 reaches 6.02 mA against the 6 mA of supply_current before the encoder, and every latch candidate adds current.
+     - high
+     - One comparator may draw at most 144 uA from all supplies at ff, 125 C and 500 MHz, and the encoder 0.15 mA. The first is the project's stretch row slice_current on the decision bench's islice_ua. With the redrawn latch the slice draws 163.2 uA there on the schematic, so the row is missed and the cut is still to be found.
+     - The decision bench prints islice_ua at the nine points in every `signoff run` of signoff/flash5.toml, and the latch bench prints the latch's own ivdd_ua and clk_load_ff. The encoder row follows with the encoder, and the dynamic bench with the flash5 top.

@@ -123,7 +123,7 @@ The decision bench finds the threshold with the clock held low, then steps the i
 | ss | 640 ps | 612 ps | 594 ps |
 | ff | 224 ps | 236 ps | 265 ps |
 
-decision_time holds at tt and ff and misses at ss, where it is listed in signoff/pending. The latch sets the ss figure. Its own bench, benches/latch.sp, takes 493 ps at ss, -40 C for a clean 10 mV input at 0.70 V common mode, in the listed miss test_clock_to_q_at_slow_cold_corner. Near that corner Vtn + |Vtp| comes close to VDD 1.08 V, so the cross-coupled pair starts slowly near mid-rail whatever the input. The downward decision is the slower one because Q falls only after QB has risen in the NAND hold latch.
+decision_time held at tt and ff and missed at ss with the old latch. The section Latch gives the redraw that followed.
 
 Three attempts at the front end moved the ss, -40 C figure by 15 ps at most. They were run on edited copies of the slice netlist at ss -40 C, tt 27 C and ff 125 C during the study, and the copies are not kept in the repository. A tail of 1.5 times the current gave 527 and 612 ps for the two polarities, twice the second-stage load resistance gave 640 and 607 ps, and twice the second-stage current at half the load gave 530 and 631 ps, against 541 and 629 ps for the design as drawn. The follower sinks were cut from 1.6 um to 1.0 um in the same study, which saved 10 uA of VDDA per slice and did not move the decision time.
 
@@ -175,6 +175,48 @@ At ff, 125 C with the 500 MHz clock one slice draws 92.5 uA from VDDA and 73.9 u
 | sum before encoder and clock tree | | 5.42 mA |
 
 Against the 6 mA row this leaves 0.58 mA for the encoder and the clock tree, which the design review measured at about 0.6 mA for the clock tree alone, and no room for the 0.5 mA margin that the budget asks. The VDD share is the one to cut: the latch takes 41.8 uA of it at ff, 125 C in one run of benches/latch.sp by hand at VDD 1.32 V, 1.27 V input common mode and 10 mV, which is not kept as a test, and the second-stage tail carries a copy of the 30 uA reference. The two add to about 72 uA against the 73.9 uA of the slice, which checks the VDD figure. The test test_common_mode_and_currents_match_hand_values checks the VDDA figure at tt, 27 C, 81.3 uA against a hand sum of 87.8 uA from the mirror ratios.
+
+### Latch
+
+flash5_latch is a StrongARM latch whose regeneration is helped by two skewed inverters, followed by a hold latch that no longer loads the regenerating nodes. The clock comes from the clock tree of the top straight into the tail M1 and the four precharge devices. There is no buffer inside the cell.
+
+| Stage | Devices | Notes |
+|---|---|---|
+| tail and input pair | M1, M2, M3 | M1 w = 5.0 um, ng = 4, M2 and M3 w = 5.4 um, ng = 6, all l = 0.13 um |
+| regeneration | M4, M5 | cross-coupled NMOS from SB and RB to DP and DN |
+| precharge | M14 to M17 | SB, RB, DP and DN to VDD while CLK is low |
+| feedback | M6, M7, M20, M21, M18, M19 | S and R invert SB and RB with a trip point well above mid-rail. S turns off M18, the pull-up of SB, so the falling side is released early |
+| hold latch | M8, M9, M22 to M25, M10 to M13, M26, M27 | SZ and RZ invert S and R. Q is pulled up from SZ and down from R, QB the other way round, and weak keepers hold the result while the core precharges |
+
+The regenerating pair of the old latch stalled near mid-rail at ss, -40 C, 1.08 V. There the sg13_lv thresholds are 0.51 V for the NMOS and 0.53 V for the PMOS at l = 0.13 um, so an inverter pair at 0.54 V has almost no overdrive. Two cross-coupled inverters of that corner, started 5 mV apart at their trip point, take 70 to 150 ps per time constant for any width and for lengths from 0.13 to 1 um. Longer devices lower the thresholds (0.35 V and 0.45 V at l = 0.5 um) but add more capacitance than current. The new latch therefore keeps the PMOS out of the regeneration. The NMOS pair regenerates while SB and RB are still high, and the skewed inverters switch before the common mode reaches mid-rail.
+
+The hold latch of the old cell was driven from SB and RB. Its load on them depended on whether Q had to change, which gave 1 to 3 mV of memory of the last decision at the latch input. A bench whose input alternates at every edge hides such memory, because memory that makes the latch toggle looks like speed. The latch bench therefore uses the pattern ++--.
+
+#### Attempts
+
+Each candidate was run alone at ss, -40 C, VDD 1.08 V and a latch input common mode of 1.03 V, with the clock leaf of the latch bench and the pattern ++--, on schematic netlists without junction areas. These are study decks outside the repository, run during this issue. A wrong figure of 2000 ps means that the candidate made wrong decisions at that input, through memory of the last decision. The current is the mean from VDD at ff, 125 C with 1 mV, including the leaf.
+
+| Candidate | 10 mV | 1 mV | VDD current | Drawn |
+|---|---|---|---|---|
+| old latch, clock buffer inside | 491 ps | 2000 ps | 55.2 uA | 525 um2 |
+| old latch, clock from outside | 430 ps | 2000 ps | 48.3 uA | no |
+| clock from outside, hold latch set from inverters of SB and RB | 381 ps | 2000 ps | 53.9 uA | no |
+| as the old latch with l = 0.3 um in both cross-coupled pairs | 514 ps | 2000 ps | 52.0 uA | no |
+| double-tail latch | 776 ps | 2000 ps | 42.9 uA | no |
+| S and R gating the pull-ups, hold latch still loading SB and RB | 276 ps | 2000 ps | 65.0 uA | no |
+| drawn design, hold latch set from S and R | 273 ps | 329 ps | 55.8 uA | 500 um2 |
+
+Weaker tails and smaller input pairs, tried on the old latch in the same way, were slower at every size.
+
+#### After extraction
+
+The drawn cell is 33.06 x 15.135 um. Its extraction holds 59.9 fF of wiring, and SB, RB, S and R each see 7.6 to 9.3 fF in all, of which 2.0 fF is between SB and RB and about 1.2 to 1.6 fF comes from the Q and QB tracks. The core nets of the schematic carry only a few femtofarads of device capacitance, so the extracted latch is much slower. `signoff sim signoff/flash5.toml latch --corner tt --at temp=27` on the extracted netlist gives 438.8 ps at 10 mV, against 181.9 ps on the schematic, and at 1 mV Q stays high at every edge, so tq1_ps reads 2000 ps. The reset is complete there (2.27 mV). Whether the 1 mV failure is memory of the last decision or an offset of the drawn cell above 1 mV has not been separated. The coupling of Q and QB onto SB, RB, S and R is state dependent and points to memory.
+
+The next layout has to route SB, RB, S, R, DP and DN locally between devices that stand in one column, instead of on Metal3 rows that span the cell, and keep Q, QB and CLK away from them. The rows of the latch bench stay stretch rows until they hold on the extracted netlist.
+
+#### Current and clock load
+
+The latch draws 24.7 to 36.6 uA from VDD on the schematic, and puts 9.3 to 11.1 fF on the clock tree, from the latch bench at the nine points. On the extracted netlist at tt, 27 C it draws 58.7 uA and loads the clock with 18.9 fF. With the redrawn latch one comparator draws 163.2 uA at ff, 125 C on the schematic, against the 144 uA that the budget allows (finding 10 of the design review), so the row slice_current is missed.
 
 ### Latch bench
 
@@ -235,16 +277,16 @@ decision_time holds at all nine points on the schematic, with 7 ps to spare at s
 
 ## Layouts of the slice cells
 
-The latch, the flip-flop and the trim register are drawn from the project's MOS primitives and signed off as cells of signoff/flash5.toml with R+C extraction. In each the NMOS devices stand in a row inside a ptap ring tied to VSS and the PMOS devices in a row above inside an ntap ring tied to VDD, with one Metal3 track per signal net between the rows. The guard ring check of `make check` finds every device of the three cells inside a closed ring tied to its supply.
+The latch, the flip-flop and the trim register are drawn from the project's MOS primitives and signed off as cells of signoff/flash5.toml with R+C extraction. In each the NMOS devices stand in a row inside a ptap ring tied to VSS and the PMOS devices in a row above inside an ntap ring tied to VDD, with Metal3 tracks for the signal nets between the rows. The guard ring check of `make check` finds every device of the three cells inside a closed ring tied to its supply.
 
 | Cell | Size | Devices | Layout notes |
 |---|---|---|---|
-| flash5_latch | 33.15 x 15.85 um | 24 | input pair M2, M3 and the cross-coupled pairs mirrored about the cell's axis |
+| flash5_latch | 33.06 x 15.135 um | 27 | input pair M2, M3 and every other pair mirrored about the cell's axis, nets sharing fixed track rows |
 | flash5_dff | 28.16 x 8.59 um | 24 | D on Metal2 at the left edge and Q at the right edge at the same height, so that copies abut into a chain |
 | flash5_trimreg | 144.76 x 8.59 um | 122 | five abutted flash5_dff and the TDOUT inverter in rings of its own |
-| flash5_slice | 110.30 x 65.91 um | 62 and 6 npn13G2 | front end in its own rings, with flash5_latch placed as a cell |
+| flash5_slice | 110.30 x 65.91 um | 65 and 6 npn13G2 | front end in its own rings, with flash5_latch placed as a cell |
 
-The whole slice, flash5_slice, is drawn as well: the six npn13G2 in one ptap ring, the tails with their cascodes, the second stage, the loads, the sg13_hv_nmos switches and the trim units each in rings of their own, and the latch placed beside the second stage. It measures 110.30 x 65.91 um, and the long 16-finger MSB trim unit sets its width. In a separate sign-off run of that cell alone it passed DRC (6.4 s), LVS (62 devices and 23 ports, 0.9 s) and R+C extraction (2.3 s), and the guard ring check of `make check` passes on it.
+The whole slice, flash5_slice, is drawn as well: the six npn13G2 in one ptap ring, the tails with their cascodes, the second stage, the loads, the sg13_hv_nmos switches and the trim units each in rings of their own, and the latch placed beside the second stage. It measures 110.30 x 65.91 um, and the long 16-finger MSB trim unit sets its width. In a separate sign-off run of that cell alone it passed DRC (6.4 s), LVS (62 devices and 23 ports, 0.9 s, 65 devices with the redrawn latch) and R+C extraction (2.3 s), and the guard ring check of `make check` passes on it.
 
 It is not yet a laid-out cell of signoff/flash5.toml, so the slice rows are still held on the schematic. One `signoff run` with it in the configuration showed two problems. The decision bench on the extracted netlist scored 2000 ps, a wrong or missing decision, at all nine points, and the offset row took 994 s of spec time on 8 cores, with one sample at ss, 27 C that did not converge. The first needs its cause found before the extracted rows mean anything, and the second would take CI past its 60 minutes on 2 cores.
 
