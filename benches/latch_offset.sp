@@ -9,7 +9,7 @@ flash5_latch input-referred offset from its own decisions
 * Supply
 Vdd vdd 0 {vdd}
 
-* 500 MHz clock, rising through VDD/2 at 1, 3 and 5 ns, into a leaf of two inverters
+* 500 MHz pulse, rising through VDD/2 at 1, 3 and 5 ns, into a leaf of two inverters that drives CLK
 Vclock clock 0 pulse(0 {vdd} 0.99n 20p 20p 0.98n 2n)
 XMleafn1 clockb clock 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMleafp1 clockb clock vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1

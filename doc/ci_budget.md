@@ -11,8 +11,11 @@ CI ends within 60 minutes on 2 cores. This table holds the CPU seconds of each b
 | cmim_array | cmimarray | | 0.2 s | | 3 and 20 samples | under 0.5 |
 | rppd_ladder | rppdladder | 0.15 s | 0.16 s | 0.17 s | 3 x 20 samples | 0.2 |
 | ladder | flash5_ladder | | 0.16 s | | 9 | under 0.1 |
+| latch_offset | flash5_latch | | 3.4 s | 3.4 s | 2 x 20 samples | 2.3 |
 
 The ladder figure is the user CPU time of `ngspice -b run.sp` in a 27 C folder that `signoff sim signoff/flash5.toml ladder` left at commit 8212492, on the extracted netlist. Its test, test_kick_peak_matches_charge_over_capacitance, runs the bench once on the schematic in about a second.
+
+The latch_offset times are the mean user CPU time of `ngspice -b run.sp` on the first three sample decks that `signoff sim signoff/flash5.toml latch_offset --schematic --corner tt --samples 20` left at each temperature at commit 5763c02, with the kit's .spiceinit and one thread, 3.16 to 3.50 s a sample. They come from the schematic netlist, because the layout of flash5_latch does not yet match the schematic of commit ef322c2 and `signoff extract` refuses it. Its 40 samples take 2.3 of the 5 CPU minutes that the plan holds for the latch, encoder, bias and trim chain cells, and its tests, tests/test_latch_offset.py, add about 22 CPU seconds.
 
 The rppd_ladder times are the mean of three reruns of the first sample's deck of `signoff run signoff/prims.toml` at commit 7388bf7, on the extracted netlist, with the kit's .spiceinit and one thread. Its tests, tests/test_prim_rppd_ladder.py and tests/test_prim_shielded.py, add about 2.5 CPU seconds, one ngspice run of 40 ladders among them.
 

@@ -94,7 +94,7 @@ At 125 C the range covers 3.8 sigma of the raw offset, and the residual stays be
 
 The offset bench works at the outer threshold, k = 31. It sweeps the input across its bracket with the clock held low, bisects the sweep for the sign change of the latch input difference and interpolates between the two points it is left with, so the threshold is found to well under 0.1 mV. A bracket that does not hold the sign change stops the run with an error. It does this once at mid code for offset_raw_mv, searches the trim code most significant bit first at the ideal threshold, and sweeps again for offset_mv. A sweep is used rather than separate operating points because separate operating points failed to converge for some mismatch samples at -40 C and 125 C.
 
-The bench reads the latch input, so the latch's own offset is not in these figures, and it has not been measured in the slice yet. You should read the residual with that in mind. The gain from the input to the latch input, which the offset bench prints as front_gain, is only 1.85 at tt, 27 C and 1.28 at 125 C at nominal models, so every millivolt of latch offset counts almost a millivolt at the input. A trim search by decisions would take it out, as long as the range still covers the sum.
+The bench reads the latch input, so the latch's own offset is not in these figures. It has been measured on the latch alone, in Latch offset below, and not yet in the slice. You should read the residual with that in mind. The gain from the input to the latch input, which the offset bench prints as front_gain, is only 1.85 at tt, 27 C and 1.28 at 125 C at nominal models, so every millivolt of latch offset counts almost a millivolt at the input. A trim search by decisions would take it out, as long as the range still covers the sum.
 
 ### Untrimmed offset against the hand value
 
@@ -112,6 +112,38 @@ The four input devices alone give sigma = 2 x VT x 0.1, which is 5.17 mV at 27 C
 | all together | 6.38 mV | 8.61 mV |
 
 The input pairs alone account for 5.17 and 6.86 mV of the npn13G2 share by the hand formula, which leaves about 1.9 and 3.3 mV to the followers, whose VBE mismatch of VT x 0.1 each reaches the input through the preamp gain. The latch is not in these figures.
+
+### Latch offset
+
+The bench benches/latch_offset.sp measures flash5_latch alone from its own decisions. A clock leaf of two sg13_lv inverters drives CLK from an ideal 500 MHz pulse. The first inverter is n 0.5 um and p 1.0 um, the second n 1.0 um and p 2.0 um with two fingers, all 0.13 um long. Both inputs sit around a common mode of VDD - 50 mV, near the 1.150 V that the second stage gives at tt, 27 C.
+
+The bench bisects INP - INN over +-120 mV in 14 steps, which resolves 15 uV. Each step is one transient of three rising edges. The first two edges take +120 mV and then -120 mV and must decide that way, or the run stops with an error and prints no offset_mv. The third edge takes the trial input and is judged by Q against QB at the end of its high phase. offset_mv is the input difference at which the decision turns, so a positive figure means that INP must stand above INN. A fixed voltage in series with INP moves it by that voltage with the opposite sign, within 0.1 mV, in test_series_voltage_moves_the_offset_by_itself.
+
+The judged edge always follows a low decision, because the latch remembers its last decision a little. On the nominal latch at tt, 27 C the reading is +0.022 mV after a low decision and -0.022 mV after a high one, in test_memory_of_the_last_decision_is_small, so the memory shifts every sample alike and leaves the sigma alone.
+
+The latch figures come from `signoff sim signoff/flash5.toml latch_offset --schematic --corner tt --at temp=27 --samples 20` and the same at temp=125, and the front gain from `signoff sim signoff/flash5.toml offset --schematic --corner tt --samples 0` at the same two temperatures, all at commit 5763c02.
+
+| Quantity | 27 C | 125 C |
+|---|---|---|
+| latch offset mean, 20 samples at tt | -1.1 mV | -2.2 mV |
+| latch offset sigma, 20 samples at tt | 28.4 mV | 31.7 mV |
+| front gain at tt, nominal models | 1.85 | 1.28 |
+| latch offset sigma referred to the slice input | 15.4 mV | 24.7 mV |
+
+The project's stretch row latch_offset_sigma allows 5.8 mV, the VGS sigma of the two input devices alone, and the latch misses it by a factor of five. At the slice input the latch alone gives 8 and 12 times the 2 mV of offset_sigma. Together with the raw slice offset of 6.38 and 8.61 mV at tt, a slice would spread by about 16.7 mV at 27 C and 26.2 mV at 125 C before trim. The trim range of 27 and 33 mV either way then covers 1.6 and 1.3 sigma, so about one slice in ten at 27 C and one in five at 125 C could not be trimmed once the trim search runs by decisions, as offset_sigma asks. For the range to cover 3 sigma at 125 C with the raw offset of the Trim word table, the latch may give at most 6.7 mV at the slice input, which is 8.6 mV at the latch input.
+
+Edited copies of the 20 sample decks of the 27 C run, each leaving the mismatch on one group of latch devices only (mm_ok=0 on the others and on the clock leaf), show where the offset comes from. These copies and their script are not kept in the repository.
+
+| Mismatched devices | Sigma at 27 C |
+|---|---|
+| cross-coupled nmos M4, M5 | 23.1 mV |
+| S and R inverters and pull-ups M6, M7, M18 to M21 | 11.4 mV |
+| input pair M2, M3 | 6.2 mV |
+| precharge M14 to M17 | 0.5 mV |
+| hold latch, tail | under 0.1 mV |
+| all together | 28.4 mV |
+
+The input pair comes within 7 % of the 5.8 mV of the row, and the cross-coupled pair and the S and R stages give the rest. The kit draws the length of every sg13_lv device with 2 nm sigma and its width with 4 nm sigma whatever its size, and scales only the threshold shift with area, as sg13g2_moslv_mismatch.lib and sg13g2_moslv_mod_mismatch.lib show.
 
 ### Decision time
 
