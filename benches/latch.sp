@@ -101,8 +101,15 @@ while pass < 2
       meas tran dn_start find v(x1.dn) at=edge
       meas tran sb_start find v(x1.sb) at=edge
       meas tran rb_start find v(x1.rb) at=edge
-      let low = min(min(dp_start, dn_start), min(sb_start, rb_start))
+      meas tran s_start find v(x1.s) at=edge
+      meas tran r_start find v(x1.r) at=edge
+      meas tran sz_start find v(x1.sz) at=edge
+      meas tran rz_start find v(x1.rz) at=edge
+      let low = min(min(min(dp_start, dn_start), min(sb_start, rb_start)), min(sz_start, rz_start))
       let reset_mv = max(reset_mv, (supply - low) * 1e3)
+
+      * S and R precharge towards VSS, so their shortfall is their height above it
+      let reset_mv = max(reset_mv, max(s_start, r_start) * 1e3)
     end
 
     * Score the decision just before the next edge: Q high on edges 0 and 1 of every four

@@ -147,3 +147,48 @@ One fresh reviewer read the requirements, the locked limits, the architecture, t
      - high
      - One comparator may draw at most 144 uA from all supplies at ff, 125 C and 500 MHz, and the encoder 0.15 mA. The first is the project's stretch row slice_current on the decision bench's islice_ua. With the redrawn latch the slice draws 163.2 uA there on the schematic, so the row is missed and the cut is still to be found.
      - The decision bench prints islice_ua at the nine points in every `signoff run` of signoff/flash5.toml, and the latch bench prints the latch's own ivdd_ua and clk_load_ff. The encoder row follows with the encoder, and the dynamic bench with the flash5 top.
+
+Review of the latch redraw
+--------------------------
+
+One fresh reviewer read the redrawn flash5_latch, its benches and the datasheet at commit fa4b619, against the architecture. It ran small ngspice decks of its own on the schematic and on the extracted netlist at tt, 27 C, and worked the rest by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 32 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 4.1
+     - With a constant input the extracted latch decides Q high down to -3.0 mV and low from -3.5 mV, on its first edge as on every later one, so its failure at 1 mV is a fixed offset and not memory. Setting every extracted resistor to 1 mOhm leaves it, and the two halves differ by 0.1 to 0.3 fF on SB, RB, S and R and in the coupling of Q and QB onto them.
+     - high
+     - The layout becomes a mirror image net for net, with the core nets shielded from Q, QB and CLK.
+     - The latch_offset bench at --samples 0 on the extracted netlist, and the latch bench's tq1_ps, at the nine points in `signoff run`.
+   * - 4.2
+     - Each input pin swings by 240 to 505 mV on the clock edge, because DP and DN fall by VDD through the gate-drain overlap of M2 and M3 and 0.9 fF of wiring onto a pin that the bench holds with about 2 fF behind 3.4 kOhm.
+     - medium
+     - Not acted on yet. The latch bench should load each input with the second stage's own output capacitance from the extracted slice, and the cell may take a neutralising pair or a smaller input pair.
+     - The stretch row latch_kickback, and later the dynamic bench's kickback_mv.
+   * - 4.3
+     - 31 latches at the extracted 18.9 fF of clock load draw 0.39 mA at ff, 1.32 V and 500 MHz, two thirds of the 0.6 mA that the budget holds for the whole clock tree.
+     - medium
+     - Not acted on yet. The clock-driven gate area (M1 at 5.0 um) and the CLK wiring are to be cut in the next layout, and the tree priced from its extracted loads.
+     - The latch bench's clk_load_ff, and a clock tree bench with the flash5 top.
+   * - 4.4
+     - Both benches drive one latch from a leaf sized for one latch and time from the CLK pin, so they hide the tree's edge rate and skew. 10 ps of skew between slices is 4.7 mV of threshold error for a full-scale sine at 3/8 of fs.
+     - medium
+     - Not acted on yet. A skew and edge-rate budget for the clock tree is to be set with the flash5 top, and the latch bench run at the edge it gives.
+     - The dynamic bench on the extracted top.
+   * - 4.5
+     - reset_mv read only DP, DN, SB and RB, so a slow reset of S and R, which pull down through 0.15 um devices, would not show.
+     - low
+     - The latch bench now reads S and R against VSS and SZ and RZ against VDD as well.
+     - The stretch row latch_reset at the nine points in `signoff run`.
+   * - 4.6
+     - When S wins, Q rises through S, SZ and M24, two gate delays, and when R wins it falls through M10 in one, against the architecture's one gate delay for each of Q and QB.
+     - low
+     - Not acted on. The latch bench times the later of Q and QB, and the decision bench times Q in both polarities, so each path is measured.
+     - The latch bench's tq10_ps and tq1_ps and the decision bench's tdec_ps.

@@ -52,7 +52,7 @@ Each of the 31 slices takes the preamp core and adds what a decision at 500 MHz 
 | trim | MU0 to MU5, MP0 to MP4, MN0 to MN5 | 32 units on VBT, binary groups steered by sg13_hv_nmos switches into OUTP or OUTN |
 | followers | Q5, Q6 with sinks M5, M6 and trickle M7, M8 | the trickle is a diode-connected sg13_hv_nmos that keeps current flowing when VBN is off |
 | second stage | M9 to M11, R3, R4 | rppd loads of about 3.4 kOhm to VDD hold the latch input near VDD |
-| latch and hold | flash5_latch | StrongARM deciding on CLK rising, then a NAND hold latch driving Q and QB |
+| latch and hold | flash5_latch | StrongARM deciding on CLK rising, with a hold latch set from the inverters S and R, see Latch below |
 
 The trim unit mirrors its own bias line VBT rather than VBN. The unit devices are long (l = 6 um) and the tail devices short (l = 0.5 um), and a common gate would let their ratio drift by about 30 % from -40 C to 125 C. With eight units in their own diode on VBT, fed from the bias block in proportion to the tail reference, the ratio holds and the input-referred step scales with VT as the npn offset does. The trim code counts units steered into OUTP, and code 16 balances the loads because a fixed unit always flows into OUTN.
 
@@ -242,9 +242,9 @@ Weaker tails and smaller input pairs, tried on the old latch in the same way, we
 
 #### After extraction
 
-The drawn cell is 33.06 x 15.135 um. Its extraction holds 59.9 fF of wiring, and SB, RB, S and R each see 7.6 to 9.3 fF in all, of which 2.0 fF is between SB and RB and about 1.2 to 1.6 fF comes from the Q and QB tracks. The core nets of the schematic carry only a few femtofarads of device capacitance, so the extracted latch is much slower. `signoff sim signoff/flash5.toml latch --corner tt --at temp=27` on the extracted netlist gives 438.8 ps at 10 mV, against 181.9 ps on the schematic, and at 1 mV Q stays high at every edge, so tq1_ps reads 2000 ps. The reset is complete there (2.27 mV). Whether the 1 mV failure is memory of the last decision or an offset of the drawn cell above 1 mV has not been separated. The coupling of Q and QB onto SB, RB, S and R is state dependent and points to memory.
+The drawn cell is 33.06 x 15.135 um. Its extraction holds 59.9 fF of wiring, and SB, RB, S and R each see 7.6 to 9.3 fF in all, of which 2.0 fF is between SB and RB and about 1.2 to 1.6 fF comes from the Q and QB tracks. The core nets of the schematic carry only a few femtofarads of device capacitance, so the extracted latch is much slower. `signoff sim signoff/flash5.toml latch --corner tt --at temp=27` on the extracted netlist gives 438.8 ps at 10 mV, against 181.9 ps on the schematic, and at 1 mV Q stays high at every edge, so tq1_ps reads 2000 ps. The reset is complete there (2.27 mV). The redraw also cost offset. The latch alone spreads by 28.4 mV sigma at tt, 27 C, and the cross-coupled M4 and M5 at l = 0.13 um give 23.1 mV of it, as the section Latch offset shows. The old cell, run through the same latch_offset bench from a scratch configuration outside git that points signoff at its netlist, spreads by 17.3 mV, so the old latch was far above the 5.8 mV of its input pair as well. In the same way, M4 and M5 at l = 0.2 um, as the old cell drew them, give 22.4 mV, and with the tail cut to 2.4 um 19.9 mV, but then tq1_ps at ss, 125 C rises from 351 ps to 421 ps. Both cells give the input little gain before regeneration, because the input pair sits 50 mV below VDD and empties DP and DN within about 50 ps, so every device after it counts almost in full.
 
-The next layout has to route SB, RB, S, R, DP and DN locally between devices that stand in one column, instead of on Metal3 rows that span the cell, and keep Q, QB and CLK away from them. The rows of the latch bench stay stretch rows until they hold on the extracted netlist.
+For the same reason the drawn cell has a fixed offset. The review of the redraw (Design review findings, finding 4.1) bisected a constant input on the extracted netlist at tt, 27 C and found the decision turning between -3.0 and -3.5 mV, on the first edge as on every later one, so it is an offset and not memory. A study deck with a lumped model of the extracted capacitance moves the offset by 26 mV for each 1 fF added to RB alone, and the drawn halves differ by 0.16 fF on SB and RB and by 0.76 fF in the coupling of Q onto them. The next layout has to be a mirror image net for net, with Q, QB and CLK shielded from SB, RB, S and R, and the core nets kept short. The rows of the latch bench stay stretch rows until they hold on the extracted netlist.
 
 #### Current and clock load
 
@@ -266,7 +266,7 @@ The input follows the pattern ++-- over 16 rising edges, where + means INP above
 | Figure | Meaning |
 |---|---|
 | tq10_ps, tq1_ps | worst clock-to-Q at 10 mV and at 1 mV |
-| reset_mv | largest shortfall from VDD of DP, DN, SB and RB at the end of a low half, worst edge of both runs |
+| reset_mv | largest shortfall from VDD of DP, DN, SB, RB, SZ and RZ, or height of S and R above VSS, at the end of a low half, worst edge of both runs |
 | kickback_mv | largest deviation of either input pin from its source, over both runs |
 | ivdd_ua | mean latch current from VDD over the 10 mV run |
 | clk_load_ff | charge into the CLK pin on the last rising edge of the 10 mV run, divided by VDD |
