@@ -226,17 +226,17 @@ The hold latch of the old cell was driven from SB and RB. Its load on them depen
 
 #### Attempts
 
-Each candidate was run alone at ss, -40 C, VDD 1.08 V and a latch input common mode of 1.03 V, with the clock leaf of the latch bench and the pattern ++--, on schematic netlists without junction areas. These are study decks outside the repository, run during this issue. A wrong figure of 2000 ps means that the candidate made wrong decisions at that input, through memory of the last decision. The current is the mean from VDD at ff, 125 C with 1 mV, including the leaf.
+Each candidate was run alone at ss, -40 C, VDD 1.08 V and a latch input common mode of 1.03 V, with the clock leaf of the latch bench and the pattern ++--, on schematic netlists without junction areas. These are study decks outside the repository, run during this issue. A wrong figure of 2000 ps means that the candidate made wrong decisions at that input, through memory of the last decision. The current is the mean from VDD at ff, 125 C with 1 mV, including the leaf. The clock load is the charge that the leaf delivers into the CLK pin on one rising edge at tt, 27 C, divided by VDD. The old latch's 2.8 fF is only the input of its own buffer, whose current is in its VDD figure.
 
-| Candidate | 10 mV | 1 mV | VDD current | Drawn |
-|---|---|---|---|---|
-| old latch, clock buffer inside | 491 ps | 2000 ps | 55.2 uA | 525 um2 |
-| old latch, clock from outside | 430 ps | 2000 ps | 48.3 uA | no |
-| clock from outside, hold latch set from inverters of SB and RB | 381 ps | 2000 ps | 53.9 uA | no |
-| as the old latch with l = 0.3 um in both cross-coupled pairs | 514 ps | 2000 ps | 52.0 uA | no |
-| double-tail latch | 776 ps | 2000 ps | 42.9 uA | no |
-| S and R gating the pull-ups, hold latch still loading SB and RB | 276 ps | 2000 ps | 65.0 uA | no |
-| drawn design, hold latch set from S and R | 273 ps | 329 ps | 55.8 uA | 500 um2 |
+| Candidate | 10 mV | 1 mV | VDD current | Clock load | Drawn |
+|---|---|---|---|---|---|
+| old latch, clock buffer inside | 491 ps | 2000 ps | 55.2 uA | 2.8 fF | 525 um2 |
+| old latch, clock from outside | 430 ps | 2000 ps | 48.3 uA | 7.0 fF | no |
+| clock from outside, hold latch set from inverters of SB and RB | 381 ps | 2000 ps | 53.9 uA | 7.0 fF | no |
+| as the old latch with l = 0.3 um in both cross-coupled pairs | 514 ps | 2000 ps | 52.0 uA | 7.0 fF | no |
+| double-tail latch | 776 ps | 2000 ps | 42.9 uA | 5.7 fF | no |
+| S and R gating the pull-ups, hold latch still loading SB and RB | 276 ps | 2000 ps | 65.0 uA | 8.6 fF | no |
+| drawn design, hold latch set from S and R | 273 ps | 329 ps | 55.8 uA | 10.2 fF | 500 um2 |
 
 Weaker tails and smaller input pairs, tried on the old latch in the same way, were slower at every size.
 
