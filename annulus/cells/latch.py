@@ -68,12 +68,26 @@ NMOS_ROW = ("M1", [("M2", "M3"), ("M4", "M5"), ("M6", "M7"), ("M8", "M9"), ("M11
 PMOS_ROW = (None, [("M18", "M19"), ("M20", "M21"), ("M16", "M17"), ("M14", "M15"), ("M24", "M25"),
                    ("M22", "M23"), ("M26", "M27")])
 
-# Track rows from the nmos row upwards, nets of one row side by side. SB and RB cross the axis and
-# need a row each: Q below SB and QB above RB give the two the same neighbours. Spare rows keep SB,
-# RB, S and R off one another and off the long Q and QB tracks. Without them SB and RB each carried
-# about 5 fF more wiring, and each fF there costs about 35 ps of clock-to-Q at ss, -40 C.
-TRACK_ROWS = (("INP", "TAIL", "INN"), ("DP", "DN"), ("S", "R"), (), ("Q",), (), ("SB",), (), ("RB",), (),
-              ("QB",), ("SZ", "CLK", "RZ"))
+# Track rows from the nmos row upwards, nets of one row side by side. The rows mirror about the
+# axis net for net. SB and RB, and Q and QB, must cross the axis, so each pair twists on two rows:
+# a net listed twice runs on the row where it stands first left of the axis and on the row where it
+# stands last right of it, and the two swap over Metal4 and Metal5 at the axis. A VSS shield keeps
+# the core nets off Q, QB and CLK. Each fF on SB or RB costs about 26 mV of offset if it lies on one
+# side only, and about 35 ps of clock-to-Q at ss, -40 C on both.
+TRACK_ROWS = (("INP", "TAIL", "INN"), ("DP", "DN"), ("S", "R"), (), ("SB", "RB"), ("RB", "SB"), ("VSS",),
+              ("Q", "QB"), ("QB", "Q"), (), ("SZ", "CLK", "RZ"))
+
+# Nets on the shield rows, tied to the nmos ring at both ends
+SHIELDS = ("VSS",)
+
+# Crossing of a twisted pair: vias this far either side of the axis, the jogs this far
+CROSS = 0.7
+JOG = 0.1
+CROSS_WIDTH = 0.2
+
+# Metal4 pad of a crossing via, long in x: the Metal5 net's pad lands only a stack and needs Mn.d area,
+# and the pads of the two nets lie one track pitch apart in y
+CROSS_PAD = (0.52, 0.29)
 
 # Gate head above the strap tops, as on the preamp tails
 GATE_POLY = (0.18, 0.48)
@@ -186,7 +200,10 @@ def _unit(layout, device, kind, supply, centred=False):
     if len(drains) > 1:
         rect(cell, "Metal2", drains[0].center().x - PAD / 2, via_y - PAD / 2,
              drains[-1].center().x + PAD / 2, via_y + PAD / 2)
-    exits.append((device.d, drains[len(drains) // 2].center().x, via_y))
+
+    # Take a centred device up from every drain, so that its stubs mirror about the axis
+    for box in drains if centred else [drains[len(drains) // 2]]:
+        exits.append((device.d, box.center().x, via_y))
 
     # Leave supply sources to the ring, take a lone source up, comb several below
     if device.s == supply:
@@ -206,6 +223,32 @@ def _unit(layout, device, kind, supply, centred=False):
         via(cell, "Metal1", "Metal2", comb_x, comb_y)
         exits.append((device.s, comb_x, comb_y))
     return Unit(device, cell, exits, supplies, middle)
+
+
+def _rows(track_rows):
+    """Row of each net left and right of the axis, from the track plan."""
+    listed = {}
+    for index, names in enumerate(track_rows):
+        for position, net in enumerate(names):
+            listed.setdefault(net, []).append((index, position == 0, position == len(names) - 1))
+    rows = {}
+    for net, found in listed.items():
+        if len(found) == 1:
+            rows[net] = (found[0][0], found[0][0])
+            continue
+        left = [index for index, first, _ in found if first]
+        right = [index for index, _, last in found if last]
+        if len(found) != 2 or len(left) != 1 or len(right) != 1 or left == right:
+            raise RuntimeError(f"net {net} must stand first on one track row and last on one other")
+        rows[net] = (left[0], right[0])
+    return rows
+
+
+def _row(rows, net, x):
+    left, right = rows[net]
+    if left != right and abs(x) < tech.DBU:
+        raise RuntimeError(f"twisted net {net} has an exit on the axis")
+    return left if x < 0 else right
 
 
 def _centred(box):
@@ -259,7 +302,7 @@ class Row:
                     continue
                 if other == net and abs(point_x - other_x) < tech.DBU:
                     continue
-                if other == net or self.rows[other] >= self.rows[net]:
+                if other == net or _row(self.rows, other, other_x) >= _row(self.rows, net, point_x):
                     return False
         return True
 
@@ -317,13 +360,42 @@ class Row:
         return bound([trans * unit.cell.dbbox() for unit, trans in self.units()])
 
 
-def _spans(placed_rows):
-    """Extent in x of each net's track, from its exits in the placed rows."""
+def _spans(placed_rows, rows):
+    """Track segments of each net as (row, low, high), from its exits in the placed rows.
+
+    A twisted net has a segment on each side, and each reaches the crossing beside the axis.
+    """
     xs = {}
     for row in placed_rows:
         for net, point in row.exits():
             xs.setdefault(net, []).append(point.x)
-    return {net: (min(found) - TRACK_OVERHANG, max(found) + TRACK_OVERHANG) for net, found in xs.items()}
+    spans = {}
+    for net, found in xs.items():
+        left, right = rows[net]
+        if left == right:
+            spans[net] = [(left, min(found) - TRACK_OVERHANG, max(found) + TRACK_OVERHANG)]
+            continue
+        sides = ([x for x in found if x < 0] + [-CROSS], [x for x in found if x > 0] + [CROSS])
+        spans[net] = [(left, min(sides[0]) - TRACK_OVERHANG, max(sides[0]) + PAD / 2),
+                      (right, min(sides[1]) - PAD / 2, max(sides[1]) + TRACK_OVERHANG)]
+    return spans
+
+
+def _cross(cell, y_lower, y_upper):
+    """Swap a twisted pair at the axis, the net first on the lower row over Metal4, its partner over Metal5.
+
+    Each net's via lands on its own Metal3 segment and carries a CROSS_PAD on Metal4, so that the
+    Metal4 and Metal5 shapes together mirror about the axis.
+    """
+    for sign, metal, top in ((1, "Metal4", "Metal4"), (-1, "Metal5", "Metal5")):
+        start, end = (-sign * CROSS, y_lower), (sign * CROSS, y_upper)
+        for x, y in (start, end):
+            via(cell, "Metal3", "Metal4", x, y)
+            rect(cell, "Metal4", x - CROSS_PAD[0] / 2, y - CROSS_PAD[1] / 2, x + CROSS_PAD[0] / 2, y + CROSS_PAD[1] / 2)
+            if top == "Metal5":
+                via(cell, "Metal4", "Metal5", x, y)
+        jog = sign * JOG
+        wire(cell, metal, [start, (jog, y_lower), (jog, y_upper), end], CROSS_WIDTH)
 
 
 def _build(row_spec, units, flip, rows, blocked=()):
@@ -343,7 +415,7 @@ def draw(layout):
     pmos_units = {name: _unit(layout, device, "pmos", "VDD") for name, device in PMOS.items()}
 
     # Refuse a net that has no track row
-    rows = {net: index for index, names in enumerate(TRACK_ROWS) for net in names}
+    rows = _rows(TRACK_ROWS)
     nets = {net for unit in list(nmos_units.values()) + list(pmos_units.values()) for net, _, _ in unit.exits}
     missing = sorted(nets - set(rows))
     if missing:
@@ -354,21 +426,22 @@ def draw(layout):
     upper = _build(PMOS_ROW, pmos_units, True, rows, [(net, point.x) for net, point in lower.exits()])
 
     # Check that the tracks of each row lie clear of one another
-    spans = _spans((lower, upper))
-    for names in TRACK_ROWS:
-        for first, second in zip(names, names[1:]):
-            if spans[first][1] + SHARE_GAP > spans[second][0]:
+    spans = _spans((lower, upper), rows)
+    for index, names in enumerate(TRACK_ROWS):
+        segments = [(net, low, high) for net in names if net in spans for row, low, high in spans[net] if row == index]
+        for (first, _, end), (second, start, _) in zip(segments, segments[1:]):
+            if end + SHARE_GAP > start:
                 raise RuntimeError(f"tracks {first} and {second} overlap on their row")
 
     # Fix the nmos ring first, since its top sets where the tracks start
     head = max(unit.cell.dbbox().top for unit in nmos_units.values())
     nmos_top = _up(head + RING_GAP)
     first_track = nmos_top + ring_width("ptap") + CHANNEL_GAP + TRACK / 2
-    tracks = {net: first_track + row * TRACK_PITCH for net, row in rows.items()}
+    heights = [first_track + index * TRACK_PITCH for index in range(len(TRACK_ROWS))]
 
     # Turn the pmos row over above the tracks
     pmos_head = max(unit.cell.dbbox().top for unit in pmos_units.values())
-    pmos_bottom = max(tracks.values()) + TRACK / 2 + CHANNEL_GAP + ring_width("ntap")
+    pmos_bottom = heights[-1] + TRACK / 2 + CHANNEL_GAP + ring_width("ntap")
     upper.base_y = _up(pmos_bottom + RING_GAP + pmos_head)
     lower.insert(cell)
     upper.insert(cell)
@@ -388,14 +461,41 @@ def draw(layout):
                 box = trans * strap
                 rect(cell, "Metal1", box.left, min(box.bottom, edge), box.right, max(box.top, edge))
 
-    # Run every exit on Metal2 to its net's Metal3 track
+    # Run every exit on Metal2 to its net's Metal3 track on its side of the axis
+    stubs = []
     for row in (lower, upper):
         for net, point in row.exits():
-            wire(cell, "Metal2", [(point.x, point.y), (point.x, tracks[net])], STUB)
-            via(cell, "Metal2", "Metal3", point.x, tracks[net])
+            y = heights[_row(rows, net, point.x)]
+            wire(cell, "Metal2", [(point.x, point.y), (point.x, y)], STUB)
+            via(cell, "Metal2", "Metal3", point.x, y)
+            stubs.append(point.x)
     pins = {}
-    for net, (low, high) in spans.items():
-        pins[net] = wire(cell, "Metal3", [(low, tracks[net]), (high, tracks[net])], TRACK)[0]
+    for net, segments in spans.items():
+        boxes = [wire(cell, "Metal3", [(low, heights[row]), (high, heights[row])], TRACK)[0]
+                 for row, low, high in segments]
+
+        # Pin a twisted net on its lower row, so that the pins of a pair mirror
+        pins[net] = boxes[0] if len(boxes) == 1 or segments[0][0] < segments[1][0] else boxes[1]
+
+    # Swap each twisted pair at the axis
+    for names in TRACK_ROWS:
+        if len(names) == 2 and rows[names[0]][0] != rows[names[0]][1]:
+            low, high = rows[names[0]]
+            if low < high:
+                _cross(cell, heights[low], heights[high])
+
+    # Run each shield row across the cell and tie it down at both ends onto the corners of the nmos ring
+    reach = nmos_inner.right + ring_width("ptap") / 2
+    corner = nmos_inner.top + ring_width("ptap") / 2
+    if any(abs(abs(x) - reach) < STUB_CLEAR for x in stubs):
+        raise RuntimeError("a stub lies on the shield ties")
+    for index, names in enumerate(TRACK_ROWS):
+        for net in set(names) & set(SHIELDS):
+            wire(cell, "Metal3", [(-reach, heights[index]), (reach, heights[index])], TRACK)
+            for x in (-reach, reach):
+                via(cell, "Metal1", "Metal2", x, corner)
+                wire(cell, "Metal2", [(x, corner), (x, heights[index])], STUB)
+                via(cell, "Metal2", "Metal3", x, heights[index])
     pins["VSS"] = nmos_ring.port("TAP").box
     pins["VDD"] = pmos_ring.port("TAP").box
 
