@@ -71,11 +71,11 @@ PMOS_ROW = (None, [("M18", "M19"), ("M20", "M21"), ("M16", "M17"), ("M14", "M15"
 # Track rows from the nmos row upwards, nets of one row side by side. The rows mirror about the
 # axis net for net. SB and RB, and Q and QB, must cross the axis, so each pair twists on two rows:
 # a net listed twice runs on the row where it stands first left of the axis and on the row where it
-# stands last right of it, and the two swap over Metal4 and Metal5 at the axis. A VSS shield keeps
-# the core nets off Q, QB and CLK. Each fF on SB or RB costs about 26 mV of offset if it lies on one
+# stands last right of it, and the two swap over Metal4 and Metal5 at the axis. VSS shields keep
+# the core nets off Q, QB and CLK, and the two rows of each twisted pair off one another. Each fF on SB or RB costs about 26 mV of offset if it lies on one
 # side only, and about 35 ps of clock-to-Q at ss, -40 C on both.
-TRACK_ROWS = (("INP", "TAIL", "INN"), ("DP", "DN"), ("S", "R"), (), ("SB", "RB"), ("RB", "SB"), ("VSS",),
-              ("Q", "QB"), ("QB", "Q"), (), ("SZ", "CLK", "RZ"))
+TRACK_ROWS = (("INP", "TAIL", "INN"), ("DP", "DN"), ("S", "R"), (), ("SB", "RB"), ("VSS",), ("RB", "SB"),
+              ("VSS",), ("Q", "QB"), ("VSS",), ("QB", "Q"), (), ("SZ", "CLK", "RZ"))
 
 # Nets on the shield rows, tied to the nmos ring at both ends
 SHIELDS = ("VSS",)
@@ -227,9 +227,11 @@ def _unit(layout, device, kind, supply, centred=False):
 
 def _rows(track_rows):
     """Row of each net left and right of the axis, from the track plan."""
-    listed = {}
+    listed = {net: [(index, True, True)] for index, names in enumerate(track_rows) for net in names if net in SHIELDS}
     for index, names in enumerate(track_rows):
         for position, net in enumerate(names):
+            if net in SHIELDS:
+                continue
             listed.setdefault(net, []).append((index, position == 0, position == len(names) - 1))
     rows = {}
     for net, found in listed.items():
@@ -381,18 +383,18 @@ def _spans(placed_rows, rows):
     return spans
 
 
-def _cross(cell, y_lower, y_upper):
-    """Swap a twisted pair at the axis, the net first on the lower row over Metal4, its partner over Metal5.
+def _cross(cell, y_lower, y_upper, metals):
+    """Swap a twisted pair at the axis, the net first on the lower row over the first of metals, its partner over the second.
 
     Each net's via lands on its own Metal3 segment and carries a CROSS_PAD on Metal4, so that the
     Metal4 and Metal5 shapes together mirror about the axis.
     """
-    for sign, metal, top in ((1, "Metal4", "Metal4"), (-1, "Metal5", "Metal5")):
+    for sign, metal in zip((1, -1), metals):
         start, end = (-sign * CROSS, y_lower), (sign * CROSS, y_upper)
         for x, y in (start, end):
             via(cell, "Metal3", "Metal4", x, y)
             rect(cell, "Metal4", x - CROSS_PAD[0] / 2, y - CROSS_PAD[1] / 2, x + CROSS_PAD[0] / 2, y + CROSS_PAD[1] / 2)
-            if top == "Metal5":
+            if metal == "Metal5":
                 via(cell, "Metal4", "Metal5", x, y)
         jog = sign * JOG
         wire(cell, metal, [start, (jog, y_lower), (jog, y_upper), end], CROSS_WIDTH)
@@ -477,12 +479,15 @@ def draw(layout):
         # Pin a twisted net on its lower row, so that the pins of a pair mirror
         pins[net] = boxes[0] if len(boxes) == 1 or segments[0][0] < segments[1][0] else boxes[1]
 
-    # Swap each twisted pair at the axis
+    # Swap each twisted pair at the axis, the set side over Metal4 and Metal5 in turn, so that the
+    # crossings of SB and Q couple as those of RB and QB do
+    crossings = 0
     for names in TRACK_ROWS:
-        if len(names) == 2 and rows[names[0]][0] != rows[names[0]][1]:
+        if len(names) == 2 and rows[names[0]][0] < rows[names[0]][1]:
             low, high = rows[names[0]]
-            if low < high:
-                _cross(cell, heights[low], heights[high])
+            metals = ("Metal4", "Metal5") if crossings % 2 == 0 else ("Metal5", "Metal4")
+            _cross(cell, heights[low], heights[high], metals)
+            crossings += 1
 
     # Run each shield row across the cell and tie it down at both ends onto the corners of the nmos ring
     reach = nmos_inner.right + ring_width("ptap") / 2
@@ -490,7 +495,7 @@ def draw(layout):
     if any(abs(abs(x) - reach) < STUB_CLEAR for x in stubs):
         raise RuntimeError("a stub lies on the shield ties")
     for index, names in enumerate(TRACK_ROWS):
-        for net in set(names) & set(SHIELDS):
+        for _ in set(names) & set(SHIELDS):
             wire(cell, "Metal3", [(-reach, heights[index]), (reach, heights[index])], TRACK)
             for x in (-reach, reach):
                 via(cell, "Metal1", "Metal2", x, corner)
