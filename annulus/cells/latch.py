@@ -72,9 +72,10 @@ PMOS_ROW = (None, [("M18", "M19"), ("M20", "M21"), ("M16", "M17"), ("M14", "M15"
 # axis net for net. SB and RB, and Q and QB, must cross the axis, so each pair twists on two rows:
 # a net listed twice runs on the row where it stands first left of the axis and on the row where it
 # stands last right of it, and the two swap over Metal4 and Metal5 at the axis. VSS shields keep
-# the core nets off Q, QB and CLK, and the two rows of each twisted pair off one another. Each fF on SB or RB costs about 26 mV of offset if it lies on one
-# side only, and about 35 ps of clock-to-Q at ss, -40 C on both.
-TRACK_ROWS = (("INP", "TAIL", "INN"), ("DP", "DN"), ("S", "R"), (), ("SB", "RB"), ("VSS",), ("RB", "SB"),
+# the core nets off Q, QB and CLK. SB and RB keep a spare row between their two rows instead, since
+# a shield there loads them in reset as well. Each fF on SB or RB costs about 26 mV of offset if it
+# lies on one side only, and about 35 ps of clock-to-Q at ss, -40 C if it lies on both.
+TRACK_ROWS = (("INP", "TAIL", "INN"), ("DP", "DN"), ("S", "R"), (), ("SB", "RB"), (), ("RB", "SB"),
               ("VSS",), ("Q", "QB"), ("VSS",), ("QB", "Q"), (), ("SZ", "CLK", "RZ"))
 
 # Nets on the shield rows, tied to the nmos ring at both ends
@@ -123,6 +124,9 @@ SHARE_GAP = 0.3
 UNIT_GAP = 0.25
 RING_GAP = 0.6
 CHANNEL_GAP = 0.5
+
+# Least overhang of the pmos ring's inner edge past the nmos ring
+FEED_CLEAR = 0.2
 
 # Step and limit of the search that keeps pmos stubs off the nmos stubs, and the least distance
 # in x between two stubs that may pass each other in y
@@ -448,11 +452,14 @@ def draw(layout):
     lower.insert(cell)
     upper.insert(cell)
 
-    # Ring each row
+    # Ring each row. The slice feeds VDD down the side of the pmos ring on Metal2, so the pmos ring
+    # stands out past the nmos ring and its stubs by FEED_CLEAR.
     nmos_inner = _snap(_centred(lower.bound().enlarged(RING_GAP)))
+    pmos_inner = _snap(_centred(upper.bound().enlarged(RING_GAP)))
+    reach = max(pmos_inner.right, nmos_inner.right + ring_width("ptap") + FEED_CLEAR)
+    pmos_inner = db.DBox(-reach, pmos_inner.bottom, reach, pmos_inner.top)
     nmos_ring = ring(layout, nmos_inner, ring_width("ptap"), "ptap", name=f"{NAME}_ring_n")
     cell.insert(db.DCellInstArray(nmos_ring.cell.cell_index(), db.DTrans()))
-    pmos_inner = _snap(_centred(upper.bound().enlarged(RING_GAP)))
     pmos_ring = ring(layout, pmos_inner, ring_width("ntap"), "ntap", name=f"{NAME}_ring_p")
     cell.insert(db.DCellInstArray(pmos_ring.cell.cell_index(), db.DTrans()))
 
@@ -489,16 +496,21 @@ def draw(layout):
             _cross(cell, heights[low], heights[high], metals)
             crossings += 1
 
-    # Run each shield row across the cell and tie it down at both ends onto the corners of the nmos ring
-    reach = nmos_inner.right + ring_width("ptap") / 2
+    # Run each shield row past the outermost stubs and tie it down at both ends onto the nmos ring
+    tie = _up(max(abs(x) for x in stubs) + STUB_CLEAR)
     corner = nmos_inner.top + ring_width("ptap") / 2
-    if any(abs(abs(x) - reach) < STUB_CLEAR for x in stubs):
-        raise RuntimeError("a stub lies on the shield ties")
+    if tie + STUB / 2 > nmos_inner.right:
+        raise RuntimeError("no room for the shield ties inside the nmos ring")
     for index, names in enumerate(TRACK_ROWS):
         for _ in set(names) & set(SHIELDS):
-            wire(cell, "Metal3", [(-reach, heights[index]), (reach, heights[index])], TRACK)
-            for x in (-reach, reach):
+            wire(cell, "Metal3", [(-tie, heights[index]), (tie, heights[index])], TRACK)
+            for x in (-tie, tie):
                 via(cell, "Metal1", "Metal2", x, corner)
+
+                # Run the via pad out to the ring's outer edge: the pad is taller than the ring's
+                # Metal1, and a gap to the ring side would leave a notch
+                side = math.copysign(nmos_inner.right + ring_width("ptap"), x)
+                rect(cell, "Metal1", min(x - PAD / 2, side), corner - PAD / 2, max(x + PAD / 2, side), corner + PAD / 2)
                 wire(cell, "Metal2", [(x, corner), (x, heights[index])], STUB)
                 via(cell, "Metal2", "Metal3", x, heights[index])
     pins["VSS"] = nmos_ring.port("TAP").box
