@@ -176,7 +176,7 @@ C {lab_pin.sym} 1940 270 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1940 240 0 1 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=M14
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -188,7 +188,7 @@ C {lab_pin.sym} 20 -110 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 20 -80 0 1 {name=l56 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -80 0 0 {name=M15
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -200,7 +200,7 @@ C {lab_pin.sym} 180 -110 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 180 -80 0 1 {name=l60 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -80 0 0 {name=M16
 l=0.13u
-w=0.25u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -212,7 +212,7 @@ C {lab_pin.sym} 340 -110 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 340 -80 0 1 {name=l64 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -80 0 0 {name=M17
 l=0.13u
-w=0.25u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos

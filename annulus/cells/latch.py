@@ -44,10 +44,10 @@ NMOS = {device.name: device for device in (
     Device("M13", 0.15, 0.13, 1, "QB", "Q", "VSS"),
 )}
 PMOS = {device.name: device for device in (
-    Device("M14", 0.3, 0.13, 1, "SB", "CLK", "VDD"),
-    Device("M15", 0.3, 0.13, 1, "RB", "CLK", "VDD"),
-    Device("M16", 0.25, 0.13, 1, "DP", "CLK", "VDD"),
-    Device("M17", 0.25, 0.13, 1, "DN", "CLK", "VDD"),
+    Device("M14", 0.6, 0.13, 1, "SB", "CLK", "VDD"),
+    Device("M15", 0.6, 0.13, 1, "RB", "CLK", "VDD"),
+    Device("M16", 1.0, 0.13, 1, "DP", "CLK", "VDD"),
+    Device("M17", 1.0, 0.13, 1, "DN", "CLK", "VDD"),
     Device("M18", 0.5, 0.13, 1, "SB", "S", "VDD"),
     Device("M19", 0.5, 0.13, 1, "RB", "R", "VDD"),
     Device("M20", 1.0, 0.13, 1, "S", "SB", "VDD"),
