@@ -165,7 +165,7 @@ One fresh reviewer read the redrawn flash5_latch, its benches and the datasheet 
    * - 4.1
      - With a constant input the extracted latch decides Q high down to -3.0 mV and low from -3.5 mV, on its first edge as on every later one, so its failure at 1 mV is a fixed offset and not memory. Setting every extracted resistor to 1 mOhm leaves it, and the two halves differ by 0.1 to 0.3 fF on SB, RB, S and R and in the coupling of Q and QB onto them.
      - high
-     - The layout becomes a mirror image net for net, with the core nets shielded from Q, QB and CLK.
+     - The layout is now a mirror image net for net, with SB and RB, Q and QB swapping rows at the axis and VSS shields between them. Only the crossing differs, by 0.059 fF, and the extracted latch keeps -1.6 to +4.3 mV of nominal offset, so latch_clock_to_q_1mv is still missed at three points.
      - The latch_offset bench at --samples 0 on the extracted netlist, and the latch bench's tq1_ps, at the nine points in `signoff run`.
    * - 4.2
      - Each input pin swings by 240 to 505 mV on the clock edge, because DP and DN fall by VDD through the gate-drain overlap of M2 and M3 and 0.9 fF of wiring onto a pin that the bench holds with about 2 fF behind 3.4 kOhm.

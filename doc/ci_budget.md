@@ -7,18 +7,18 @@ CI ends within 60 minutes on 2 cores. This table holds the CPU seconds of each b
 | preamp | flash5_preamp | 0.6 s | 0.3 s | 0.3 s | 9 | 0.1 |
 | offset | flash5_slice | 9.3 s | 3.2 s | 4.2 s | 9 x 20 samples | 17 |
 | decision | flash5_slice | 3.9 s | 2.3 s | 2.3 s | 9 | 0.4 |
-| latch | flash5_latch | 2.6 s | 2.7 s | 2.7 s | 9 | 0.4 |
+| latch | flash5_latch | 2.6 s | 2.7 s | 2.7 s | 9 | 1.3 |
 | pair | hbtpair | | | | 3 and 20 samples | under 0.5 |
 | cmim_array | cmimarray | | 0.2 s | | 3 and 20 samples | under 0.5 |
 | rppd_ladder | rppdladder | 0.15 s | 0.16 s | 0.17 s | 3 x 20 samples | 0.2 |
 | ladder | flash5_ladder | | 0.16 s | | 9 | under 0.1 |
-| latch_offset | flash5_latch | | 3.4 s | 3.4 s | 2 x 20 samples | 2.3 |
+| latch_offset | flash5_latch | | 3.4 s | 3.4 s | 2 x 20 samples | 6.3 |
 
-The latch and decision figures are the mean user CPU time of three and two reruns of `ngspice -b run.sp`, with the .spiceinit that signoff writes and one thread, in the tt folders that `signoff sim signoff/flash5.toml latch --schematic --corner tt` and the same command for decision left at commit 9cd30b2. The decision bench then had the clock leaf and the redrawn latch. The latch deck runs two transients of 33 ns, the pattern at 10 mV and at 1 mV. tests/test_latch.py runs it eight times and a single-decision deck once, 19 CPU seconds in all, and tests/test_decision.py takes 14 CPU seconds.
+The latch and decision figures are the mean user CPU time of three and two reruns of `ngspice -b run.sp`, with the .spiceinit that signoff writes and one thread, in the tt folders that `signoff sim signoff/flash5.toml latch --schematic --corner tt` and the same command for decision left at commit 9cd30b2. The decision bench then had the clock leaf and the redrawn latch. The latch deck runs two transients of 33 ns, the pattern at 10 mV and at 1 mV. On the extracted netlist of commit 96cb2ff one run at tt, 27 C takes 8.8 CPU seconds, the user time of `ngspice -b run.sp` over three reruns in the folder that `signoff run` left, so its nine points take 1.3 CPU minutes, and the CPU minutes of the table are priced from that figure. tests/test_latch.py runs it eight times and a single-decision deck once, 19 CPU seconds in all, and tests/test_decision.py takes 14 CPU seconds.
 
 The ladder figure is the user CPU time of `ngspice -b run.sp` in a 27 C folder that `signoff sim signoff/flash5.toml ladder` left at commit 8212492, on the extracted netlist. Its test, test_kick_peak_matches_charge_over_capacitance, runs the bench once on the schematic in about a second.
 
-The latch_offset times are the mean user CPU time of `ngspice -b run.sp` on the first three sample decks that `signoff sim signoff/flash5.toml latch_offset --schematic --corner tt --samples 20` left at each temperature at commit 5763c02, with the kit's .spiceinit and one thread, 3.16 to 3.50 s a sample. They come from the schematic netlist, because the layout of flash5_latch does not yet match the schematic of commit ef322c2 and `signoff extract` refuses it. Its 40 samples take 2.3 of the 5 CPU minutes that the plan holds for the latch, encoder, bias and trim chain cells, and its tests, tests/test_latch_offset.py, add about 22 CPU seconds.
+The latch_offset times are the mean user CPU time of `ngspice -b run.sp` on the first three sample decks that `signoff sim signoff/flash5.toml latch_offset --schematic --corner tt --samples 20` left at each temperature at commit 5763c02, with the kit's .spiceinit and one thread, 3.16 to 3.50 s a sample. They come from the schematic netlist, because the layout of flash5_latch does not yet match the schematic of commit ef322c2 and `signoff extract` refuses it. On the extracted netlist of commit 96cb2ff one sample at tt, 27 C takes 9.5 CPU seconds, measured the same way on the first sample deck of the `signoff run` of that commit, so its 40 samples take 6.3 CPU minutes in `signoff run`, more than the 5 CPU minutes that the plan holds for the latch, encoder, bias and trim chain cells together, and its tests, tests/test_latch_offset.py, add about 22 CPU seconds.
 
 The rppd_ladder times are the mean of three reruns of the first sample's deck of `signoff run signoff/prims.toml` at commit 7388bf7, on the extracted netlist, with the kit's .spiceinit and one thread. Its tests, tests/test_prim_rppd_ladder.py and tests/test_prim_shielded.py, add about 2.5 CPU seconds, one ngspice run of 40 ladders among them.
 
@@ -26,4 +26,4 @@ The offset bench takes 3.2 CPU seconds per sample at tt, 27 C, just over its lim
 
 The cmim_array figure comes from the extracted netlist instead, because the wiring that extraction adds is part of what that bench measures. It is the CPU time of `ngspice -b run.sp` in the tt folder that `signoff sim signoff/prims.toml cmim_array --corner tt` left at commit 89ad421, 0.15 to 0.22 s over three runs. At the same commit, DRC, LVS and extraction of cmimarray took 12 CPU seconds in `signoff run` on a configuration holding that cell alone, and tests/test_prim_cmim.py and tests/test_prim_cmim_array.py took 4.4 CPU seconds together.
 
-`.ci/run` prints the wall time of `make check` and of each configuration. A clean clone of commit bca1974, run as `taskset -c 0,1 bash .ci/run` with a new empty HOME, took 649 s of wall time on 2 cores. Of that, `signoff run signoff/prims.toml` took 19 s and `signoff run signoff/flash5.toml` 384 s, and pytest 228 s. A configuration holding flash5_ladder alone, run with `--only drc,lvs,pex` at commit 8212492 on 8 cores, took 5 s of DRC and under a second each of LVS and extraction. The shields check takes under half a second on each ladder, and the shield_missing fault took 1 s in the flash5 run.
+`.ci/run` prints the wall time of `make check` and of each configuration. A clean clone of commit c4fa372, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, took 1,589 s of wall time on 2 cores, with pytest at 359 s and `signoff run signoff/flash5.toml` at 873 s. It failed only because signoff/pending still held the schematic row of decision_time, which the run met, and the next commit dropped that row. A clean clone of commit bca1974, run as `taskset -c 0,1 bash .ci/run` with a new empty HOME, took 649 s of wall time on 2 cores. Of that, `signoff run signoff/prims.toml` took 19 s and `signoff run signoff/flash5.toml` 384 s, and pytest 228 s. A configuration holding flash5_ladder alone, run with `--only drc,lvs,pex` at commit 8212492 on 8 cores, took 5 s of DRC and under a second each of LVS and extraction. The shields check takes under half a second on each ladder, and the shield_missing fault took 1 s in the flash5 run.

@@ -143,11 +143,13 @@ Edited copies of the 20 sample decks of the 27 C run, each leaving the mismatch 
 | hold latch, tail | under 0.1 mV |
 | all together | 28.4 mV |
 
+These figures are of the latch before its precharge devices were widened at commit 96cb2ff. In the `signoff run` of that commit the extracted latch spreads by 16.8 mV at 27 C and 18.7 mV at 125 C. The old cell, run through the same bench on its schematic from a scratch configuration outside git that points signoff at its netlist, spreads by 17.3 mV, so it was far above the 5.8 mV of its input pair as well. M4 and M5 at l = 0.2 um, as the old cell drew them, give 22.4 mV, and with the tail cut to 2.4 um 19.9 mV, but then tq1_ps at ss, 125 C rises from 351 ps to 421 ps.
+
 The input pair comes within 7 % of the 5.8 mV of the row, and the cross-coupled pair and the S and R stages give the rest. The kit draws the length of every sg13_lv device with 2 nm sigma and its width with 4 nm sigma whatever its size, and scales only the threshold shift with area, as sg13g2_moslv_mismatch.lib and sg13g2_moslv_mod_mismatch.lib show.
 
 ### Decision time
 
-The decision bench finds the threshold with the clock held low, then steps the input from the opposite full scale to 1 mV past it 500 ps before a rising edge, once upward and once downward. It times CLK rising through VDD/2 to Q through VDD/2 and reports the slower polarity, and a wrong or missing decision counts one full period of 2000 ps. The figures come from the `signoff run signoff/flash5.toml` of this commit. They and the rest of this section predate the latch redraw of commit ef322c2 and the clock leaf, and the section Latch bench below gives the decision bench's figures with both.
+The decision bench finds the threshold with the clock held low, then steps the input from the opposite full scale to 1 mV past it 500 ps before a rising edge, once upward and once downward. It times CLK rising through VDD/2 to Q through VDD/2 and reports the slower polarity, and a wrong or missing decision counts one full period of 2000 ps. The figures below come from an earlier `signoff run signoff/flash5.toml` with the old latch. They and the rest of this section predate the latch redraw of commit ef322c2 and the clock leaf, and the section Latch bench below gives the decision bench's figures with both.
 
 | Corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
@@ -216,7 +218,7 @@ flash5_latch is a StrongARM latch whose regeneration is helped by two skewed inv
 |---|---|---|
 | tail and input pair | M1, M2, M3 | M1 w = 5.0 um, ng = 4, M2 and M3 w = 5.4 um, ng = 6, all l = 0.13 um |
 | regeneration | M4, M5 | cross-coupled NMOS from SB and RB to DP and DN |
-| precharge | M14 to M17 | SB, RB, DP and DN to VDD while CLK is low |
+| precharge | M14 to M17 | SB and RB through 0.6 um, DP and DN through 1.0 um, to VDD while CLK is low |
 | feedback | M6, M7, M20, M21, M18, M19 | S and R invert SB and RB with a trip point well above mid-rail. S turns off M18, the pull-up of SB, so the falling side is released early |
 | hold latch | M8, M9, M22 to M25, M10 to M13, M26, M27 | SZ and RZ invert S and R. Q is pulled up from SZ and down from R, QB the other way round, and weak keepers hold the result while the core precharges |
 
@@ -242,13 +244,33 @@ Weaker tails and smaller input pairs, tried on the old latch in the same way, we
 
 #### After extraction
 
-The drawn cell is 33.06 x 15.135 um. Its extraction holds 59.9 fF of wiring, and SB, RB, S and R each see 7.6 to 9.3 fF in all, of which 2.0 fF is between SB and RB and about 1.2 to 1.6 fF comes from the Q and QB tracks. The core nets of the schematic carry only a few femtofarads of device capacitance, so the extracted latch is much slower. `signoff sim signoff/flash5.toml latch --corner tt --at temp=27` on the extracted netlist gives 438.8 ps at 10 mV, against 181.9 ps on the schematic, and at 1 mV Q stays high at every edge, so tq1_ps reads 2000 ps. The reset is complete there (2.27 mV). The redraw also cost offset. The latch alone spreads by 28.4 mV sigma at tt, 27 C, and the cross-coupled M4 and M5 at l = 0.13 um give 23.1 mV of it, as the section Latch offset shows. The old cell, run through the same latch_offset bench from a scratch configuration outside git that points signoff at its netlist, spreads by 17.3 mV, so the old latch was far above the 5.8 mV of its input pair as well. In the same way, M4 and M5 at l = 0.2 um, as the old cell drew them, give 22.4 mV, and with the tail cut to 2.4 um 19.9 mV, but then tq1_ps at ss, 125 C rises from 351 ps to 421 ps. Both cells give the input little gain before regeneration, because the input pair sits 50 mV below VDD and empties DP and DN within about 50 ps, so every device after it counts almost in full.
+The cell is drawn as a mirror image about its axis, net for net. SB and RB run on a pair of track rows and swap rows at the axis, as do Q and QB, so that each net has the same neighbours as its partner. VSS shield rows separate SB and RB from Q. The cell measures 33.06 x 15.655 um (517.55 um2). tests/test_cell_latch.py checks that every layer is its own mirror image.
 
-For the same reason the drawn cell has a fixed offset. The review of the redraw (Design review findings, finding 4.1) bisected a constant input on the extracted netlist at tt, 27 C and found the decision turning between -3.0 and -3.5 mV, on the first edge as on every later one, so it is an offset and not memory. A study deck with a lumped model of the extracted capacitance moves the offset by 26 mV for each 1 fF added to RB alone, and the drawn halves differ by 0.16 fF on SB and RB and by 0.76 fF in the coupling of Q onto them. The next layout has to be a mirror image net for net, with Q, QB and CLK shielded from SB, RB, S and R, and the core nets kept short. The rows of the latch bench stay stretch rows until they hold on the extracted netlist.
+The first drawing put SB and RB on rows with different neighbours. Its halves differed by 0.16 fF on SB and RB and by 0.76 fF in the coupling of Q onto them, and on its extracted netlist the latch had a fixed offset of -8.5 mV at tt, 27 C, so it decided wrong at 1 mV on every edge. The review of the redraw (Design review findings, finding 4.1) showed that this was an offset and not memory. A study deck with a lumped model of the extracted capacitance moves the offset by 26 mV for each 1 fF added to RB alone, because the input pair sits 50 mV below VDD and empties DP and DN within about 50 ps, which leaves the input little gain before regeneration.
+
+In the mirrored cell the only unequal pair is at the crossing, where SB takes Metal4 and RB Metal5. RB then carries 0.059 fF more than SB, 11.07 against 11.01 fF in all, and every other mirror pair agrees within 0.001 fF, as tests/capacitance.py reads the netlist of `signoff extract`. The nominal offset, from `signoff sim signoff/flash5.toml latch_offset --corner C --at temp=T --samples 0` on the extracted netlist at commit 96cb2ff, is -1.63 mV at tt, 27 C, -1.88 mV at tt, 125 C, +4.33 mV at ss, -40 C and -2.92 mV at ff, 125 C.
+
+The first drawing also left DP and DN up to 39 mV short of VDD at the next edge at ss, 125 C. The precharge devices were therefore widened, M14 and M15 from 0.3 to 0.6 um and M16 and M17 from 0.25 to 1.0 um. M6 and M7 stay at 0.15 um, because at 0.3 um decision_time on the schematic reached 401.9 ps at ss, 125 C.
+
+The figures below come from `signoff run signoff/flash5.toml` at commit 96cb2ff, on the extracted latch. latch_reset is met at all nine points and is now a binding row. The clock-to-Q rows are missed everywhere, and at tt, 125 C and ff, 27 C and 125 C the nominal offset turns every 1 mV decision.
+
+| Corner | Temperature | tq10_ps | tq1_ps | reset_mv | kickback_mv | ivdd_ua | clk_load_ff |
+|---|---|---|---|---|---|---|---|
+| tt | -40 C | 489.5 | 653.7 | 0.2 | 304.0 | 65.6 | 20.1 |
+| tt | 27 C | 496.8 | 689.9 | 0.4 | 304.4 | 66.1 | 20.1 |
+| tt | 125 C | 526.2 | 2000 | 0.7 | 297.5 | 68.9 | 20.3 |
+| ss | -40 C | 775.9 | 972.0 | 1.3 | 202.0 | 57.2 | 19.2 |
+| ss | 27 C | 778.1 | 999.9 | 2.3 | 202.8 | 57.6 | 19.3 |
+| ss | 125 C | 807.2 | 1111.9 | 4.2 | 201.5 | 59.9 | 19.5 |
+| ff | -40 C | 336.6 | 509.8 | 0.1 | 419.2 | 75.4 | 21.1 |
+| ff | 27 C | 346.2 | 2000 | 0.2 | 411.9 | 76.4 | 21.1 |
+| ff | 125 C | 372.8 | 2000 | 0.5 | 397.4 | 80.5 | 21.1 |
+
+The extracted latch is 2.6 to 3 times slower than its schematic. SB and RB each carry about 11 fF, against a few femtofarads of device capacitance, and doubling every device of the core and the reset in a lumped model of the extracted netlist gained only about 20 %. A latch that meets 400 ps after extraction needs its core nets routed locally between neighbouring devices, or more gain ahead of it so that it regenerates from tens of millivolts. The offset bench of the next issue, which finds the threshold from the slice's own decisions, takes the fixed offset into the trim search.
 
 #### Current and clock load
 
-The latch draws 24.7 to 36.6 uA from VDD on the schematic, and puts 9.3 to 11.1 fF on the clock tree, from the latch bench at the nine points. On the extracted netlist at tt, 27 C it draws 58.7 uA and loads the clock with 18.9 fF. With the redrawn latch one comparator draws 163.2 uA at ff, 125 C on the schematic, against the 144 uA that the budget allows (finding 10 of the design review), so the row slice_current is missed.
+On the schematic the latch draws 25.7 to 38.1 uA from VDD and puts 12.9 to 15.2 fF on the clock tree, from `signoff sim signoff/flash5.toml latch --schematic` at the nine points at commit 96cb2ff. On the extracted netlist it draws 57.2 to 80.5 uA and loads the clock with 19.2 to 21.1 fF, as the table above gives. One comparator draws 164.6 uA at ff, 125 C on the schematic, against the 144 uA that the budget allows (finding 10 of the design review), so the row slice_current is missed.
 
 ### Latch bench
 
@@ -273,39 +295,39 @@ The input follows the pattern ++-- over 16 rising edges, where + means INP above
 
 The bench reads reset_mv as the ideal clock starts to rise, one leaf delay before the pin follows. Later in the rise the pin lifts the precharged nodes above VDD through the gate overlap of the precharge devices, which would read as a negative shortfall.
 
-The figures below come from `signoff sim signoff/flash5.toml latch --schematic --corner C --at temp=T` at the nine points, at commit 9cd30b2. Every decision was right at every point.
+The figures below come from `signoff sim signoff/flash5.toml latch --schematic --corner C --at temp=T` at the nine points, at commit 96cb2ff. Every decision was right at every point.
 
 | Corner | Temperature | tq10_ps | tq1_ps | reset_mv | kickback_mv | ivdd_ua | clk_load_ff |
 |---|---|---|---|---|---|---|---|
-| tt | -40 C | 181.0 | 220.7 | 1.30 | 364.9 | 29.2 | 10.17 |
-| tt | 27 C | 181.9 | 223.1 | 1.73 | 371.7 | 29.4 | 10.19 |
-| tt | 125 C | 189.6 | 233.5 | 2.42 | 367.9 | 30.7 | 10.28 |
-| ss | -40 C | 280.6 | 336.6 | 2.20 | 241.5 | 24.7 | 9.28 |
-| ss | 27 C | 278.4 | 337.5 | 3.00 | 244.7 | 24.8 | 9.31 |
-| ss | 125 C | 283.8 | 350.7 | 4.20 | 248.5 | 25.9 | 9.45 |
-| ff | -40 C | 127.2 | 155.1 | 0.84 | 505.2 | 34.4 | 11.06 |
-| ff | 27 C | 128.6 | 156.8 | 1.10 | 497.9 | 34.8 | 11.07 |
-| ff | 125 C | 134.8 | 161.8 | 1.56 | 473.3 | 36.6 | 11.14 |
+| tt | -40 C | 186.7 | 227.4 | 0.29 | 348.1 | 30.3 | 14.0 |
+| tt | 27 C | 187.1 | 229.7 | 0.39 | 347.2 | 30.5 | 14.0 |
+| tt | 125 C | 194.3 | 239.2 | 0.54 | 342.4 | 31.9 | 14.1 |
+| ss | -40 C | 289.3 | 347.1 | 0.42 | 227.2 | 25.7 | 12.9 |
+| ss | 27 C | 286.8 | 347.6 | 0.57 | 230.0 | 25.9 | 12.9 |
+| ss | 125 C | 292.5 | 361.2 | 0.77 | 229.0 | 27.0 | 13.1 |
+| ff | -40 C | 130.3 | 158.8 | 0.19 | 491.2 | 35.6 | 15.2 |
+| ff | 27 C | 131.6 | 160.4 | 0.26 | 474.8 | 36.1 | 15.2 |
+| ff | 125 C | 138.7 | 166.3 | 0.37 | 453.5 | 38.1 | 15.2 |
 
-On the schematic the stretch rows latch_reset, latch_clock_to_q_10mv and latch_clock_to_q_1mv are met at all nine points, with the least margin at ss, 125 C. latch_kickback is missed at all nine, by 2.4 to 5 times its 100 mV. A probe added to a copy of the tt, 27 C deck of that commit found the deepest excursion of the 1 mV run to be a dip of INP by 369 mV on the first rising clock edge. Its cause has not been studied yet. In the runs at tt, the delays of all the changing edges of one run agree within 0.01 ps, so the pattern shows no memory of the last decision on the schematic.
+On the schematic the rows latch_reset, latch_clock_to_q_10mv and latch_clock_to_q_1mv are met at all nine points, with the least margin at ss, 125 C. latch_kickback is missed at all nine, by 2.3 to 4.9 times its 100 mV. At commit 9cd30b2 a probe added to a copy of the tt, 27 C deck found the deepest excursion of the 1 mV run to be a dip of INP by 369 mV on the first rising clock edge. The review of the redraw traces it to DP and DN falling by VDD through the gate-drain overlap of M2 and M3 onto a pin that the bench holds with little capacitance (Design review findings, finding 4.2). In the runs at tt, the delays of all the changing edges of one run agree within 0.01 ps, so the pattern shows no memory of the last decision on the schematic.
 
 The test test_clock_to_q_matches_a_single_decision compares tq10_ps with a separate deck that holds a fixed 10 mV input and gives one rising edge of an ideal clock after 5 ns of reset. At tt, 27 C that deck gives 173.8 ps against 181.9 ps from the bench, 4.4 % apart.
 
-The decision bench with the leaf gives the figures below, from `signoff sim signoff/flash5.toml decision --schematic --corner C --at temp=T` at commit 9cd30b2. islice_ua is the slice's mean current from VDDA and VDD together, without the leaf.
+The decision bench with the leaf gives the figures below, from `signoff run signoff/flash5.toml` at commit 96cb2ff on the slice schematic. islice_ua is the slice's mean current from VDDA and VDD together, without the leaf.
 
-| Corner | Temperature | tdec_ps | islice_ua | vcm_latch_v |
-|---|---|---|---|---|
-| tt | -40 C | 220.3 | 133.1 | 1.154 |
-| tt | 27 C | 228.5 | 140.0 | 1.150 |
-| tt | 125 C | 248.5 | 151.2 | 1.145 |
-| ss | -40 C | 344.0 | 122.1 | 1.036 |
-| ss | 27 C | 357.6 | 128.4 | 1.031 |
-| ss | 125 C | 392.6 | 138.6 | 1.025 |
-| ff | -40 C | 155.9 | 145.5 | 1.274 |
-| ff | 27 C | 162.4 | 153.5 | 1.271 |
-| ff | 125 C | 170.2 | 163.2 | 1.267 |
+| Corner | Temperature | tdec_ps | islice_ua |
+|---|---|---|---|
+| tt | -40 C | 227.0 | 134.2 |
+| tt | 27 C | 234.7 | 141.1 |
+| tt | 125 C | 253.0 | 152.3 |
+| ss | -40 C | 352.8 | 123.1 |
+| ss | 27 C | 365.1 | 129.5 |
+| ss | 125 C | 392.1 | 139.6 |
+| ff | -40 C | 159.2 | 146.7 |
+| ff | 27 C | 164.2 | 154.7 |
+| ff | 125 C | 174.6 | 164.6 |
 
-decision_time holds at all nine points on the schematic, with 7 ps to spare at ss, 125 C. The project's stretch row slice_current, at most 144 uA for one comparator, is missed at tt, 125 C and at all three ff points, by up to 19.2 uA at ff, 125 C.
+decision_time holds at all nine points on the schematic, with 7.9 ps to spare at ss, 125 C, so its schematic row was dropped from signoff/pending. The project's stretch row slice_current, at most 144 uA for one comparator, is missed at tt, 125 C and at all three ff points, by up to 20.6 uA at ff, 125 C. vcm_latch_v stays as the section Latch input common mode gives it.
 
 ## Layouts of the slice cells
 
@@ -313,7 +335,7 @@ The latch, the flip-flop and the trim register are drawn from the project's MOS 
 
 | Cell | Size | Devices | Layout notes |
 |---|---|---|---|
-| flash5_latch | 33.06 x 15.135 um | 27 | input pair M2, M3 and every other pair mirrored about the cell's axis, nets sharing fixed track rows |
+| flash5_latch | 33.06 x 15.655 um | 27 | a mirror image about its axis, with SB and RB, Q and QB on track rows that swap at the axis |
 | flash5_dff | 28.16 x 8.59 um | 24 | D on Metal2 at the left edge and Q at the right edge at the same height, so that copies abut into a chain |
 | flash5_trimreg | 144.76 x 8.59 um | 122 | five abutted flash5_dff and the TDOUT inverter in rings of its own |
 | flash5_slice | 110.30 x 65.91 um | 65 and 6 npn13G2 | front end in its own rings, with flash5_latch placed as a cell |
