@@ -13,7 +13,7 @@ Vdd vdd 0 {vdd}
 Vclock clock 0 pulse(0 {vdd} 0.99n 20p 20p 0.98n 2n)
 XMleafn1 clockb clock 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMleafp1 clockb clock vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XMleafn2 clk clockb 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=2 m=1
+XMleafn2 clk clockb 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 XMleafp2 clk clockb vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2 m=1
 
 * Differential input around a common mode of VDD - 50 mV, set by the search below

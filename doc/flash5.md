@@ -115,7 +115,7 @@ The input pairs alone account for 5.17 and 6.86 mV of the npn13G2 share by the h
 
 ### Latch offset
 
-The bench benches/latch_offset.sp measures flash5_latch alone from its own decisions. A clock leaf of two sg13_lv inverters drives CLK from an ideal 500 MHz pulse. The first inverter is n 0.5 um and p 1.0 um, the second n 1.0 um and p 2.0 um with two fingers, all 0.13 um long. Both inputs sit around a common mode of VDD - 50 mV, near the 1.150 V that the second stage gives at tt, 27 C.
+The bench benches/latch_offset.sp measures flash5_latch alone from its own decisions. A clock leaf of two sg13_lv inverters drives CLK from an ideal 500 MHz pulse. The first inverter is n 0.5 um and p 1.0 um, the second n 1.0 um and p 2.0 um with two fingers for the p, all 0.13 um long, as in the latch bench. Until commit 926b350 the n of the second inverter had two fingers here. Both inputs sit around a common mode of VDD - 50 mV, near the 1.150 V that the second stage gives at tt, 27 C.
 
 The bench bisects INP - INN over +-120 mV in 14 steps, which resolves 15 uV. Each step is one transient of three rising edges. The first two edges take +120 mV and then -120 mV and must decide that way, or the run stops with an error and prints no offset_mv. The third edge takes the trial input and is judged by Q against QB at the end of its high phase. offset_mv is the input difference at which the decision turns, so a positive figure means that INP must stand above INN. A fixed voltage in series with INP moves it by that voltage with the opposite sign, within 0.1 mV, in test_series_voltage_moves_the_offset_by_itself.
 
