@@ -108,6 +108,20 @@ def test_larger_kickback_is_taken_in_both_orders(tmp_path, latch_netlist, pin, o
     assert figures["kickback_mv"] == figures[f"kick_{pin}_mv"]
 
 
+# A leak on one precharged node at a time, against the rail it must leave
+@pytest.mark.parametrize("node, rail, ohms", [("SB", "VSS", "10k"), ("RB", "VSS", "10k"), ("SZ", "VSS", "10k"),
+                                              ("RZ", "VSS", "10k"), ("S", "VDD", "100k"), ("R", "VDD", "100k")])
+def test_every_reset_node_is_read(tmp_path, latch_netlist, nominal, node, rail, ohms):
+    print(f"latch: {node} leaks to {rail} through {ohms}, so it ends the low half short of its reset level")
+    text = latch_netlist.read_text()
+    assert text.count(".ends") == 1, "expected one subcircuit in the latch netlist"
+    leaky = tmp_path / "leaky_latch.spice"
+    leaky.write_text(text.replace(".ends", f"Rleak {node} {rail} {ohms}\n.ends"))
+    figures = figures_of(bench(tmp_path, f"leak_{node}", "latch.sp", netlists=[leaky]), FIGURES)
+    print(f"latch: reset_mv {figures['reset_mv']:.2f} mV with the leak, {nominal['reset_mv']:.2f} mV without")
+    assert nominal["reset_mv"] < 10 < figures["reset_mv"]
+
+
 def test_missing_netlist_fails(tmp_path):
     print("latch: no netlist for flash5_latch")
     with pytest.raises(RunFailed):

@@ -222,7 +222,7 @@ flash5_latch is a StrongARM latch whose regeneration is helped by two skewed inv
 | feedback | M6, M7, M20, M21, M18, M19 | S and R invert SB and RB with a trip point well above mid-rail. S turns off M18, the pull-up of SB, so the falling side is released early |
 | hold latch | M8, M9, M22 to M25, M10 to M13, M26, M27 | SZ and RZ invert S and R. Q is pulled up from SZ and down from R, QB the other way round, and weak keepers hold the result while the core precharges |
 
-The regenerating pair of the old latch stalled near mid-rail at ss, -40 C, 1.08 V. There the sg13_lv thresholds are 0.51 V for the NMOS and 0.53 V for the PMOS at l = 0.13 um, so an inverter pair at 0.54 V has almost no overdrive. Two cross-coupled inverters of that corner, started 5 mV apart at their trip point, take 70 to 150 ps per time constant for any width and for lengths from 0.13 to 1 um. Longer devices lower the thresholds (0.35 V and 0.45 V at l = 0.5 um) but add more capacitance than current. The new latch therefore keeps the PMOS out of the regeneration. The NMOS pair regenerates while SB and RB are still high, and the skewed inverters switch before the common mode reaches mid-rail.
+The regenerating pair of the old latch stalled near mid-rail at ss, -40 C, 1.08 V. In study decks run during this issue outside the repository, the sg13_lv thresholds at that corner are 0.51 V for the NMOS and 0.53 V for the PMOS at l = 0.13 um, so an inverter pair at 0.54 V has almost no overdrive. Two cross-coupled inverters of that corner, started 5 mV apart at their trip point, take 70 to 150 ps per time constant for any width and for lengths from 0.13 to 1 um. Longer devices lower the thresholds (0.35 V and 0.45 V at l = 0.5 um) but add more capacitance than current. The new latch therefore keeps the PMOS out of the regeneration. The NMOS pair regenerates while SB and RB are still high, and the skewed inverters switch before the common mode reaches mid-rail.
 
 The hold latch of the old cell was driven from SB and RB. Its load on them depended on whether Q had to change, which gave 1 to 3 mV of memory of the last decision at the latch input. A bench whose input alternates at every edge hides such memory, because memory that makes the latch toggle looks like speed. The latch bench therefore uses the pattern ++--.
 
@@ -246,11 +246,11 @@ Weaker tails and smaller input pairs, tried on the old latch in the same way, we
 
 The cell is drawn as a mirror image about its axis, net for net. SB and RB run on a pair of track rows and swap rows at the axis, as do Q and QB, so that each net has the same neighbours as its partner. VSS shield rows separate SB and RB from Q. The cell measures 33.06 x 15.655 um (517.55 um2). tests/test_cell_latch.py checks that every layer is its own mirror image.
 
-The first drawing put SB and RB on rows with different neighbours. Its halves differed by 0.16 fF on SB and RB and by 0.76 fF in the coupling of Q onto them, and on its extracted netlist the latch had a fixed offset of -8.5 mV at tt, 27 C, so it decided wrong at 1 mV on every edge. The review of the redraw (Design review findings, finding 4.1) showed that this was an offset and not memory. A study deck with a lumped model of the extracted capacitance moves the offset by 26 mV for each 1 fF added to RB alone, because the input pair sits 50 mV below VDD and empties DP and DN within about 50 ps, which leaves the input little gain before regeneration.
+The first drawing put SB and RB on rows with different neighbours. Its halves differed by 0.16 fF on SB and RB and by 0.76 fF in the coupling of Q onto them, and on its extracted netlist the latch had a fixed offset of -8.5 mV at tt, 27 C, so it decided wrong at 1 mV on every edge. The review of the redraw (Design review findings, finding 4.1) showed that this was an offset and not memory. A study deck outside the repository, with a lumped model of the extracted capacitance, moves the offset by 26 mV for each 1 fF added to RB alone, because the input pair sits 50 mV below VDD and empties DP and DN within about 50 ps, which leaves the input little gain before regeneration.
 
-In the mirrored cell the only unequal pair is at the crossing, where SB takes Metal4 and RB Metal5. RB then carries 0.059 fF more than SB, 11.07 against 11.01 fF in all, and every other mirror pair agrees within 0.001 fF, as tests/capacitance.py reads the netlist of `signoff extract`. The nominal offset, from `signoff sim signoff/flash5.toml latch_offset --corner C --at temp=T --samples 0` on the extracted netlist at commit 96cb2ff, is -1.63 mV at tt, 27 C, -1.88 mV at tt, 125 C, +4.33 mV at ss, -40 C and -2.92 mV at ff, 125 C.
+In the mirrored cell the only unequal pair is at the crossing, where SB takes Metal4 and RB Metal5. RB then carries 0.059 fF more than SB, 11.07 against 11.01 fF in all, and every other mirror pair agrees within 0.001 fF, as tests/capacitance.py reads the netlist of `signoff extract signoff/flash5.toml flash5_latch` at commit d0b6856, before the precharge devices were widened. The nominal offset, from `signoff sim signoff/flash5.toml latch_offset --corner C --at temp=T --samples 0` on the extracted netlist at commit 96cb2ff, is -1.63 mV at tt, 27 C, -1.88 mV at tt, 125 C, +4.33 mV at ss, -40 C and -2.92 mV at ff, 125 C.
 
-The first drawing also left DP and DN up to 39 mV short of VDD at the next edge at ss, 125 C. The precharge devices were therefore widened, M14 and M15 from 0.3 to 0.6 um and M16 and M17 from 0.25 to 1.0 um. M6 and M7 stay at 0.15 um, because at 0.3 um decision_time on the schematic reached 401.9 ps at ss, 125 C.
+The first drawing also left DP and DN up to 39 mV short of VDD at the next edge at ss, 125 C. The precharge devices were therefore widened, M14 and M15 from 0.3 to 0.6 um and M16 and M17 from 0.25 to 1.0 um. M6 and M7 stay at 0.15 um, because with them at 0.3 um `signoff sim signoff/flash5.toml decision --schematic --corner ss --at temp=125` on an uncommitted working copy gave 401.9 ps.
 
 The figures below come from `signoff run signoff/flash5.toml` at commit 96cb2ff, on the extracted latch. latch_reset is met at all nine points and is now a binding row. The clock-to-Q rows are missed everywhere, and at tt, 125 C and ff, 27 C and 125 C the nominal offset turns every 1 mV decision.
 
@@ -266,7 +266,7 @@ The figures below come from `signoff run signoff/flash5.toml` at commit 96cb2ff,
 | ff | 27 C | 346.2 | 2000 | 0.2 | 411.9 | 76.4 | 21.1 |
 | ff | 125 C | 372.8 | 2000 | 0.5 | 397.4 | 80.5 | 21.1 |
 
-The extracted latch is 2.6 to 3 times slower than its schematic. SB and RB each carry about 11 fF, against a few femtofarads of device capacitance, and doubling every device of the core and the reset in a lumped model of the extracted netlist gained only about 20 %. A latch that meets 400 ps after extraction needs its core nets routed locally between neighbouring devices, or more gain ahead of it so that it regenerates from tens of millivolts. The offset bench of the next issue, which finds the threshold from the slice's own decisions, takes the fixed offset into the trim search.
+The extracted latch is 2.6 to 3 times slower than its schematic. SB and RB each carry about 11 fF, against a few femtofarads of device capacitance, and doubling every device of the core and the reset in a study deck with a lumped model of the extracted netlist, outside the repository, gained only about 20 %. A latch that meets 400 ps after extraction needs its core nets routed locally between neighbouring devices, or more gain ahead of it so that it regenerates from tens of millivolts. The offset bench of the next issue, which finds the threshold from the slice's own decisions, takes the fixed offset into the trim search.
 
 #### Current and clock load
 
