@@ -10,7 +10,7 @@ XMref vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 Icas vdda vbc 30u
 XMcas vbc vbc 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 Itrim vdda vbt 3.2u
-XMtrim vbt vbt 0 0 sg13_lv_nmos w=2.8u l=6u ng=8 m=1
+XMtrim vbt vbt 0 0 sg13_lv_nmos w=2.8u l=2u ng=8 m=1
 
 * Taps 31 and 1 of the ladder from 1.20 V to 1.60 V, threshold 375 mV
 Vtp vtp 0 1.5875

@@ -138,7 +138,7 @@ C {lab_pin.sym} 380 -470 0 0 {name=l34 lab=VBN}
 C {lab_pin.sym} 420 -440 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 420 -470 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MU0
-l=6u
+l=2u
 w=0.35u
 ng=1
 m=1
@@ -174,7 +174,7 @@ C {lab_pin.sym} 80 -300 0 0 {name=l46 lab=TB0}
 C {lab_pin.sym} 120 -270 0 1 {name=l47 lab=S0}
 C {lab_pin.sym} 120 -300 0 1 {name=l48 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MU1
-l=6u
+l=2u
 w=0.7u
 ng=2
 m=1
@@ -210,7 +210,7 @@ C {lab_pin.sym} 280 -300 0 0 {name=l58 lab=TB1}
 C {lab_pin.sym} 320 -270 0 1 {name=l59 lab=S1}
 C {lab_pin.sym} 320 -300 0 1 {name=l60 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MU2
-l=6u
+l=2u
 w=1.4u
 ng=4
 m=1
@@ -246,7 +246,7 @@ C {lab_pin.sym} 480 -300 0 0 {name=l70 lab=TB2}
 C {lab_pin.sym} 520 -270 0 1 {name=l71 lab=S2}
 C {lab_pin.sym} 520 -300 0 1 {name=l72 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=MU3
-l=6u
+l=2u
 w=2.8u
 ng=8
 m=1
@@ -282,7 +282,7 @@ C {lab_pin.sym} 680 -300 0 0 {name=l82 lab=TB3}
 C {lab_pin.sym} 720 -270 0 1 {name=l83 lab=S3}
 C {lab_pin.sym} 720 -300 0 1 {name=l84 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MU4
-l=6u
+l=2u
 w=5.6u
 ng=16
 m=1
@@ -318,7 +318,7 @@ C {lab_pin.sym} 880 -300 0 0 {name=l94 lab=TB4}
 C {lab_pin.sym} 920 -270 0 1 {name=l95 lab=S4}
 C {lab_pin.sym} 920 -300 0 1 {name=l96 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MU5
-l=6u
+l=2u
 w=0.35u
 ng=1
 m=1
@@ -474,3 +474,28 @@ C {lab_pin.sym} 1990 -430 0 1 {name=l149 lab=QB}
 C {lab_pin.sym} 1900 -530 0 1 {name=l150 lab=VDD}
 C {lab_pin.sym} 1900 -370 0 1 {name=l151 lab=VSS}
 T {latch decides on CLK rising, hold latch keeps Q and QB while it precharges} 1800 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -700 0 0 {name=M12
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -730 0 1 {name=l152 lab=EA}
+C {lab_pin.sym} 2080 -700 0 0 {name=l153 lab=EA}
+C {lab_pin.sym} 2120 -670 0 1 {name=l154 lab=VSS}
+C {lab_pin.sym} 2120 -700 0 1 {name=l155 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -700 0 0 {name=M13
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 -730 0 1 {name=l156 lab=EB}
+C {lab_pin.sym} 2280 -700 0 0 {name=l157 lab=EB}
+C {lab_pin.sym} 2320 -670 0 1 {name=l158 lab=VSS}
+C {lab_pin.sym} 2320 -700 0 1 {name=l159 lab=VSS}
+T {emitter trickles hold EA and EB down in power-down} 2000 -800 0 0 0.3 0.3 {}

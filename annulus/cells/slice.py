@@ -26,7 +26,7 @@ SINK = {"w": 1.0, "l": 0.5, "ng": 1}
 TRICKLE = {"w": 0.3, "l": 2.0, "ng": 1}
 PAIR = {"w": 4.0, "l": 0.26, "ng": 2}
 STAGE_TAIL = {"w": 4.0, "l": 0.5, "ng": 2}
-UNIT_LENGTH = 6.0
+UNIT_LENGTH = 2.0
 UNIT_FINGER = 0.35
 SWITCH_LENGTH = 0.45
 
