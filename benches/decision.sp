@@ -16,15 +16,15 @@ XMcas vbc vbc 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 Itrim vdda vbt 3.2u
 XMtrim vbt vbt 0 0 sg13_lv_nmos w=2.8u l=2u ng=8 m=1
 
-* Taps 31 and 1 of the ladder from 1.20 V to 1.60 V, threshold 375 mV
-Vtp vtp 0 1.5875
-Vtn vtn 0 1.2125
+* Taps 31 and 1 of the ladder from 1.13 V to 1.53 V, threshold 375 mV
+Vtp vtp 0 1.5175
+Vtn vtn 0 1.1425
 
-* Differential input around a common mode of 1.40 V, set by the search and the steps below
+* Differential input around the shared common mode of 1.33 V, set by the search and the steps below
 Vdiff diff 0 0.375
 Einp vinp cm diff 0 0.5
 Einn vinn cm diff 0 -0.5
-Vcm cm 0 1.4
+Vcm cm 0 1.33
 
 * Trim word at mid code 16
 Vt0 t0 0 0
@@ -80,6 +80,8 @@ let period = 2e-9
 let islice_vdda_ua = 0
 let islice_vdd_ua = 0
 let islice_ua = 0
+let vbc_max_v = 0
+let forward = 0
 
 * Find the threshold with the clock held low: sweep +-50 mV around 375 mV and bisect the sweep
 alter vclk pulse = [ 0 0 0.99n 20p 20p 0.98n 2n ]
@@ -123,6 +125,30 @@ let islice_vdda_ua = ianalog * 1e6
 let islice_vdd_ua = idigital * 1e6
 let islice_ua = islice_vdda_ua + islice_vdd_ua
 
+* Read the largest base-collector forward voltage of the six npn13G2 over the run, full-scale steps included
+let forward = vecmax(v(vinp) - v(x1.outn))
+let vbc_max_v = forward
+let forward = vecmax(v(vtn) - v(x1.outn))
+if forward > vbc_max_v
+  let vbc_max_v = forward
+end
+let forward = vecmax(v(vinn) - v(x1.outp))
+if forward > vbc_max_v
+  let vbc_max_v = forward
+end
+let forward = vecmax(v(vtp) - v(x1.outp))
+if forward > vbc_max_v
+  let vbc_max_v = forward
+end
+let forward = vecmax(v(x1.outp) - v(vdda_slice))
+if forward > vbc_max_v
+  let vbc_max_v = forward
+end
+let forward = vecmax(v(x1.outn) - v(vdda_slice))
+if forward > vbc_max_v
+  let vbc_max_v = forward
+end
+
 * Score each decision at the end of its period; a wrong or missing one costs a full period.
 * Time it from the slice CLK pin, after the leaf.
 meas tran qbefore_up find v(q) at=4.9n
@@ -143,6 +169,6 @@ let tdec_ps = tdec_up_ps
 if tdec_down_ps > tdec_up_ps
   let tdec_ps = tdec_down_ps
 end
-print tdec_ps tdec_up_ps tdec_down_ps vcm_latch_v threshold_mv islice_vdda_ua islice_vdd_ua islice_ua
+print tdec_ps tdec_up_ps tdec_down_ps vcm_latch_v threshold_mv islice_vdda_ua islice_vdd_ua islice_ua vbc_max_v
 .endc
 .end

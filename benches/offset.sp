@@ -12,15 +12,15 @@ XMcas vbc vbc 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 Itrim vdda vbt 3.2u
 XMtrim vbt vbt 0 0 sg13_lv_nmos w=2.8u l=2u ng=8 m=1
 
-* Taps 31 and 1 of the ladder from 1.20 V to 1.60 V, threshold 375 mV
-Vtp vtp 0 1.5875
-Vtn vtn 0 1.2125
+* Taps 31 and 1 of the ladder from 1.13 V to 1.53 V, threshold 375 mV
+Vtp vtp 0 1.5175
+Vtn vtn 0 1.1425
 
-* Differential input around a common mode of 1.40 V, set by the searches below
+* Differential input around the shared common mode of 1.33 V, set by the searches below
 Vdiff diff 0 0.375
 Einp vinp cm diff 0 0.5
 Einn vinn cm diff 0 -0.5
-Vcm cm 0 1.4
+Vcm cm 0 1.33
 
 * Trim word at mid code 16, clock held low
 Vt0 t0 0 0
@@ -68,6 +68,8 @@ let offset_raw_mv = 0
 let offset_mv = 0
 let trim_step_mv = 0
 let front_gain = 0
+let vbc_max_v = 0
+let forward = 0
 op
 let supply = v(vdd)
 
@@ -204,6 +206,32 @@ end
 let crossing = v(diff)[low] - difference[low] * (v(diff)[high] - v(diff)[low]) / (difference[high] - difference[low])
 let offset_mv = (crossing - threshold) * 1e3
 
+* Sweep the input over the whole differential full scale with the chosen code and read the largest
+* base-collector forward voltage of the six npn13G2
+dc vdiff -0.4 0.4 0.02
+let forward = vecmax(v(vinp) - v(x1.outn))
+let vbc_max_v = forward
+let forward = vecmax(v(vtn) - v(x1.outn))
+if forward > vbc_max_v
+  let vbc_max_v = forward
+end
+let forward = vecmax(v(vinn) - v(x1.outp))
+if forward > vbc_max_v
+  let vbc_max_v = forward
+end
+let forward = vecmax(v(vtp) - v(x1.outp))
+if forward > vbc_max_v
+  let vbc_max_v = forward
+end
+let forward = vecmax(v(x1.outp) - v(vdda))
+if forward > vbc_max_v
+  let vbc_max_v = forward
+end
+let forward = vecmax(v(x1.outn) - v(vdda))
+if forward > vbc_max_v
+  let vbc_max_v = forward
+end
+
 * Take one code step as the move of the threshold to the next code
 let rest = best + 1
 if best > 30
@@ -246,6 +274,6 @@ while high - low > 1
 end
 let middle = v(diff)[low] - difference[low] * (v(diff)[high] - v(diff)[low]) / (difference[high] - difference[low])
 let trim_step_mv = abs(middle - crossing) * 1e3
-print offset_mv offset_raw_mv trim_code trim_step_mv front_gain
+print offset_mv offset_raw_mv trim_code trim_step_mv front_gain vbc_max_v
 .endc
 .end

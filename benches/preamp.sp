@@ -5,13 +5,13 @@ Vdda vdda 0 {vdda}
 Iref vdda vbn 35u
 XMref vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 
-* Taps 31 and 1 of the ladder from 1.20 V to 1.60 V
-Vtp vtp 0 1.5875
-Vtn vtn 0 1.2125
+* Taps 31 and 1 of the ladder from 1.13 V to 1.53 V
+Vtp vtp 0 1.5175
+Vtn vtn 0 1.1425
 
-* Input at the threshold of 375 mV, common mode 1.40 V, opposite AC halves
-Vinp vinp 0 1.5875 ac 0.5
-Vinn vinn 0 1.2125 ac -0.5
+* Input at the threshold of 375 mV, common mode 1.33 V, opposite AC halves
+Vinp vinp 0 1.5175 ac 0.5
+Vinn vinn 0 1.1425 ac -0.5
 
 X1 vinp vinn vtp vtn vbn outp outn vdda 0 flash5_preamp
 

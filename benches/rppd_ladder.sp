@@ -1,8 +1,8 @@
 rppdladder tap error from the ideal division
 
-* The ladder has no supply: its ends take the flash5 reference, 0.4 V centred on 1.40 V
-Vrn vrn 0 1.2
-Vrp vrp 0 1.6
+* The ladder has no supply: its ends take the flash5 reference, 0.4 V centred on the shared common mode of 1.33 V
+Vrn vrn 0 1.13
+Vrp vrp 0 1.53
 X1 vrn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23
 + tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 vrp 0 rppdladder
