@@ -16,7 +16,7 @@ C {iopin.sym} -360 0 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -360 40 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1
 l=0.13u
-w=0.6u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -48,7 +48,7 @@ N 20 300 130 300 {lab=VSS}
 C {lab_pin.sym} 130 300 0 1 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MP2
 l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -64,7 +64,7 @@ N 320 -300 430 -300 {lab=VDD}
 C {lab_pin.sym} 430 -300 0 1 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MN2
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -96,7 +96,7 @@ N 620 -110 730 -110 {lab=VDD}
 C {lab_pin.sym} 730 -110 0 1 {name=l20 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 110 0 0 {name=MN3
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -112,7 +112,7 @@ N 620 110 730 110 {lab=VSS}
 C {lab_pin.sym} 730 110 0 1 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MP4
 l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -128,7 +128,7 @@ N 920 -300 1030 -300 {lab=VDD}
 C {lab_pin.sym} 1030 -300 0 1 {name=l28 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MN4
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -144,7 +144,7 @@ N 920 300 1030 300 {lab=VSS}
 C {lab_pin.sym} 1030 300 0 1 {name=l32 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MP5
 l=0.13u
-w=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -176,7 +176,7 @@ N 1220 300 1330 300 {lab=VSS}
 C {lab_pin.sym} 1330 300 0 1 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -110 0 0 {name=MP6
 l=0.13u
-w=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -224,7 +224,7 @@ N 1520 -110 1630 -110 {lab=VDD}
 C {lab_pin.sym} 1630 -110 0 1 {name=l52 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 110 0 0 {name=MN7
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -240,7 +240,7 @@ N 1520 110 1630 110 {lab=VSS}
 C {lab_pin.sym} 1630 110 0 1 {name=l56 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MP8
 l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -256,7 +256,7 @@ N 1820 -300 1930 -300 {lab=VDD}
 C {lab_pin.sym} 1930 -300 0 1 {name=l60 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MN8
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -272,7 +272,7 @@ N 1820 300 1930 300 {lab=VSS}
 C {lab_pin.sym} 1930 300 0 1 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=MP9
 l=0.13u
-w=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -304,7 +304,7 @@ N 2120 300 2230 300 {lab=VSS}
 C {lab_pin.sym} 2230 300 0 1 {name=l72 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -110 0 0 {name=MP10
 l=0.13u
-w=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -336,7 +336,7 @@ N 2120 110 2230 110 {lab=VSS}
 C {lab_pin.sym} 2230 110 0 1 {name=l80 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MP11
 l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -352,7 +352,7 @@ N 2420 -300 2530 -300 {lab=VDD}
 C {lab_pin.sym} 2530 -300 0 1 {name=l84 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MN11
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -368,7 +368,7 @@ N 2420 300 2530 300 {lab=VSS}
 C {lab_pin.sym} 2530 300 0 1 {name=l88 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -300 0 0 {name=MP12
 l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -384,7 +384,7 @@ N 2720 -300 2830 -300 {lab=VDD}
 C {lab_pin.sym} 2830 -300 0 1 {name=l92 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 300 0 0 {name=MN12
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
