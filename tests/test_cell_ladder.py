@@ -119,19 +119,50 @@ def test_ladder_is_narrow():
     assert width < 16.0
 
 
+# Block plan shares outside the comparator array, in um
+CHANNEL_HEIGHT = 8.0
+ENCODER_AREA = 5000.0
+PERIMETER = 3.0
+PLAN_LIMIT = 72000.0
+COMPARATOR_LIMIT = 2000.0
+
+
+def block_plan():
+    """Width, height and area of the flash5 top as doc/flash5.md plans it."""
+    from annulus.cells import slice
+
+    pitch = ladder.comparator_pitch()
+    layout = new_layout()
+    strip = ladder.draw(layout, pitch=pitch).cell.dbbox()
+    slice_box = new_cell_box(slice.draw)
+
+    # Place two comparators beside the ladder in each of 16 rows
+    array_width = 2 * slice_box.width() + strip.width()
+    array_height = max(16 * pitch, strip.height())
+
+    # Put the encoder under the array across its width
+    encoder_height = ENCODER_AREA / array_width
+    width = array_width + 2 * PERIMETER
+    height = array_height + CHANNEL_HEIGHT + encoder_height + 2 * PERIMETER
+    return width, height, width * height
+
+
 def test_block_plan_fits_the_area_row_with_margin():
-    # Plan: 16 rows of two slices beside the ladder, 31 trim registers and the encoder's 5,000 um2,
-    # within 90 % of the 80,000 um2 area row
+    width, height, area = block_plan()
+    print(f"ladder: planned block {width:.2f} x {height:.2f} um, {area:.0f} um2 against {PLAN_LIMIT:.0f} um2")
+    assert area <= PLAN_LIMIT
+
+
+def test_comparator_fits_its_share():
     from annulus.cells import slice, trimreg
 
-    layout = new_layout()
-    pitch = ladder.slice_pitch()
-    strip = ladder.draw(layout, pitch=pitch).cell.dbbox().width()
-    slice_width = new_cell_box(slice.draw).width()
+    slice_box = new_cell_box(slice.draw)
     register = new_cell_box(trimreg.draw)
-    plan = 16 * pitch * (2 * slice_width + strip) + 31 * register.width() * register.height() + 5000
-    print(f"ladder: planned block {plan:.0f} um2 at a {pitch:g} um pitch against 72,000 um2")
-    assert plan <= 72000
+    pitch = ladder.comparator_pitch()
+    area = slice_box.width() * pitch
+    print(f"ladder: comparator {slice_box.width():.2f} x {pitch:.2f} um, {area:.0f} um2 against {COMPARATOR_LIMIT:.0f} um2")
+    assert register.width() <= slice_box.width()
+    assert area <= COMPARATOR_LIMIT
 
 
 def new_cell_box(draw):
@@ -162,15 +193,13 @@ def test_pitch_off_the_grid_is_refused():
         ladder.draw(new_layout(), pitch=30.005)
 
 
-def test_default_pitch_is_the_slice_height():
-    print("ladder: default pitch against the drawn slice")
-    layout = new_layout()
-    from annulus.cells import slice
+def test_default_pitch_is_the_comparator_height():
+    print("ladder: default pitch against the drawn slice and trim register")
+    from annulus.cells import slice, trimreg
 
-    slice.draw(layout)
-    height = layout.top_cells()[0].dbbox().height()
-    pitch = ladder.slice_pitch()
-    assert height <= pitch < height + 0.01 + 1e-9
+    height = new_cell_box(slice.draw).height() + new_cell_box(trimreg.draw).height()
+    pitch = ladder.comparator_pitch()
+    assert height <= pitch < height + 0.02 + 1e-9
 
 
 def test_kick_peak_matches_charge_over_capacitance(tmp_path):

@@ -80,14 +80,16 @@ def row_of(index):
     return index if index <= FOLD else SEGMENTS - index
 
 
-def slice_pitch():
-    """Height of the drawn flash5_slice, which sets the rows that the taps must meet."""
+def comparator_pitch():
+    """Height of one comparator, flash5_slice with flash5_trimreg abutted below it, on a 20 nm step."""
     from ..layout import new_layout
-    from . import slice
+    from . import slice, trimreg
 
-    layout = new_layout()
-    slice.draw(layout)
-    height = layout.top_cells()[0].dbbox().height()
+    height = 0.0
+    for draw in (slice.draw, trimreg.draw):
+        layout = new_layout()
+        draw(layout)
+        height += layout.top_cells()[0].dbbox().height()
     step = 2 * tech.GRID
     return round(-(-round(height / tech.DBU) // round(step / tech.DBU)) * step, 3)
 
@@ -156,7 +158,7 @@ def joint_side(index):
 
 
 def draw(layout, pitch=None):
-    """Draw the folded ladder with its rows pitch um apart, by default the slice's height.
+    """Draw the folded ladder with its rows pitch um apart, by default the height of one comparator.
 
     Row r of the left column holds segment r + 1 and row r of the right column segment 32 - r,
     OFFSET higher. Tap k of the left column and tap 32 - k of the right column both run in row
@@ -165,7 +167,7 @@ def draw(layout, pitch=None):
     and VRP enter on Metal3 at row 0 through a row of cuts, and tap 16 is the bridge that joins
     the two columns at the top.
     """
-    pitch = slice_pitch() if pitch is None else pitch
+    pitch = comparator_pitch() if pitch is None else pitch
     require(pitch >= PITCH_MIN - 1e-9, f"ladder pitch = {pitch:g} um is under the least of {PITCH_MIN:g} um")
     require(abs(pitch / (2 * tech.GRID) - round(pitch / (2 * tech.GRID))) < 1e-6,
             f"ladder pitch = {pitch:g} um is off the {2 * tech.GRID:g} um grid")
