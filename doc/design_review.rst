@@ -74,7 +74,7 @@ A second reading of the plan raised five cases. Each one that held is kept here,
    * - 2.1
      - At ss, VDDA is 1.57 V, so a CTLE with loads to VDDA and its output held at 1.40 V can swing only +-0.34 V, short of the +-0.40 V that flash5 needs.
      - Nothing was simulated, because the CTLE is not drawn. The rule is written into the todo:ctle:bench/tran row: the tran bench prints the output swing at ss with VDDA at 1.57 V.
-     - Open and listed. The shared common mode of 1.40 V still stands in the slice.
+     - Solved in the slice redraw. The shared common mode is now 1.33 V, which leaves the CTLE 0.24 V of rise above it at ss with VDDA at 1.57 V, as the section Input common mode of the flash5 datasheet works out by hand and by one simulation. The todo:ctle:bench/tran row keeps its words about 1.40 V, because the pending list may only be narrowed, and the tran bench will read the swing against 1.33 V.
    * - 2.2
      - No flash5 bench shifts data through the trim chain of 31 slices, so a hold failure between slices would go unseen.
      - tests/test_trimreg.py loads two words into one flash5_trimreg at three corners and checks clock-to-Q against the hold need of the next flop. The chain through all slices is not built, and the todo:flash5:trim row carries the clocked bench that must check every register and TDOUT.
@@ -147,6 +147,16 @@ One fresh reviewer read the requirements, the locked limits, the architecture, t
      - high
      - One comparator may draw at most 144 uA from all supplies at ff, 125 C and 500 MHz, and the encoder 0.15 mA. The first is the project's stretch row slice_current on the decision bench's islice_ua. With the redrawn latch the slice draws 163.2 uA there on the schematic, so the row is missed and the cut is still to be found.
      - The decision bench prints islice_ua at the nine points in every `signoff run` of signoff/flash5.toml, and the latch bench prints the latch's own ivdd_ua and clk_load_ff. The encoder row follows with the encoder, and the dynamic bench with the flash5 top.
+   * - 11
+     - With the tails off in power-down and the inputs at VDDA, as a CTLE powered down beside flash5 leaves them, the emitter nodes EA and EB float up until the off tail stack's leakage matches the npn13G2 current, to 1.375 V at ff, 125 C, on the drains of the sg13_lv cascodes M3 and M4 whose gates are at 0 V. That is past the 1.35 V of lv_voltage, and a VDDA-first ramp does the same.
+     - high
+     - Each emitter node has a trickle to VSS of two diode-connected sg13_hv_nmos in series, M12 and M14 on EA, M13 and M15 on EB, which hold EA at 1.303 V at ff, 125 C while drawing about 0.15 uA. sg13_hv_nmos cascodes were not taken, because they need more gate-source voltage than the tail's headroom gives at ss, -40 C.
+     - The bench slice_powerdown writes operating points with the inputs at VDDA, at the top of the input range and at VDDA with VDD off, and the project's stretch row slice_powerdown_lv holds the largest sg13_lv terminal voltage under 1.35 V at the nine points of every `signoff run`. The fault emitter_trickle_missing removes the trickles and tests/test_lv_voltage.py must then fail. The bias block's power-down bench follows with the bias block.
+   * - 14
+     - At a 1.40 V common mode and ss, 125 C the on-side load of about 5.59 kOhm carries about 68 uA, so the collector of an input device sits near 1.19 V, and a base at 1.60 V is 0.41 V forward of it, 0.43 to 0.47 V with the common-mode error and an end trim code. The CTLE cannot reach 1.60 V either at VDDA 1.57 V.
+     - medium
+     - The shared common mode is 1.33 V. By hand and in one simulation each, the base-collector bias at the same worst point is 0.366 V, the CTLE keeps 0.24 V of rise, and the lower pair's emitter keeps 0.320 V at ss, -40 C, above the 0.28 V that its tail and cascode need. The ladder runs from 1.13 V to 1.53 V.
+     - The offset and decision benches print vbc_max_v, and the project's stretch rows vbc_max and vbc_max_trimmed hold it under 0.4 V at the nine points of every `signoff run`, the second after the trim search of each mismatch sample.
 
 Review of the latch redraw
 --------------------------

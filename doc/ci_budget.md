@@ -5,7 +5,7 @@ CI ends within 60 minutes on 2 cores. This table holds the CPU seconds of each b
 | Bench | Cell | -40 C | 27 C | 125 C | Runs in `signoff run` | CPU minutes |
 |---|---|---|---|---|---|---|
 | preamp | flash5_preamp | 0.6 s | 0.3 s | 0.3 s | 9 | 0.1 |
-| offset | flash5_slice | 9.3 s | 3.2 s | 4.2 s | 9 x 20 samples | 17 |
+| offset | flash5_slice | 6.0 s | 2.4 s | 3.4 s | 9 x 20 samples | 12 |
 | decision | flash5_slice | 3.9 s | 2.3 s | 2.3 s | 9 | 0.4 |
 | latch | flash5_latch | 2.6 s | 2.7 s | 2.7 s | 9 | 1.3 |
 | pair | hbtpair | | | | 3 and 20 samples | under 0.5 |
@@ -13,6 +13,7 @@ CI ends within 60 minutes on 2 cores. This table holds the CPU seconds of each b
 | rppd_ladder | rppdladder | 0.15 s | 0.16 s | 0.17 s | 3 x 20 samples | 0.2 |
 | ladder | flash5_ladder | | 0.16 s | | 9 | under 0.1 |
 | latch_offset | flash5_latch | | 3.4 s | 3.4 s | 2 x 20 samples | 6.3 |
+| slice_powerdown | flash5_slice | 0.26 s | 0.29 s | 0.65 s | 9 | under 0.1 |
 
 The latch and decision figures are the mean user CPU time of three and two reruns of `ngspice -b run.sp`, with the .spiceinit that signoff writes and one thread, in the tt folders that `signoff sim signoff/flash5.toml latch --schematic --corner tt` and the same command for decision left at commit 9cd30b2. The decision bench then had the clock leaf and the redrawn latch. The latch deck runs two transients of 33 ns, the pattern at 10 mV and at 1 mV. On the extracted netlist of commit 96cb2ff one run at tt, 27 C takes 8.8 CPU seconds, the user time of `ngspice -b run.sp` over three reruns in the folder that `signoff run` left, so its nine points take 1.3 CPU minutes, and the CPU minutes of the table are priced from that figure. tests/test_latch.py runs it eight times and a single-decision deck once, 19 CPU seconds in all, and tests/test_decision.py takes 14 CPU seconds.
 
@@ -22,7 +23,7 @@ The latch_offset times are the mean user CPU time of `ngspice -b run.sp` on the 
 
 The rppd_ladder times are the mean of three reruns of the first sample's deck of `signoff run signoff/prims.toml` at commit 7388bf7, on the extracted netlist, with the kit's .spiceinit and one thread. Its tests, tests/test_prim_rppd_ladder.py and tests/test_prim_shielded.py, add about 2.5 CPU seconds, one ngspice run of 40 ladders among them.
 
-The offset bench takes 3.2 CPU seconds per sample at tt, 27 C, just over its limit of 3, and three times that at -40 C, where most operating points fall back to gmin stepping. Over the nine points it needs about 17 CPU minutes against the 9 of the plan. The decision bench stays inside its minute. The tests add about 5 CPU minutes, most of it the untrimmed offset check with 40 samples and the trim register at three corners.
+The offset and slice_powerdown figures are the user CPU time of `ngspice -b run.sp` with the .spiceinit that signoff wrote and one thread, in the tt folders that `signoff run signoff/flash5.toml` left at commit 89f7bed, the first three samples at each temperature for the offset bench. The offset bench now runs at a 1.33 V common mode and adds a sweep over the whole full scale with the chosen code, for vbc_max_v. It takes 2.4 CPU seconds per sample at tt, 27 C, inside its limit of 3, and 6.0 s at -40 C, where most operating points fall back to gmin stepping. Over the nine points it needs about 12 CPU minutes against the 9 of the plan. slice_powerdown writes three operating points a run, and its post script benches/lv_voltage.py reads them in well under a second. The decision bench stays inside its minute. The tests add about 5 CPU minutes, most of it the untrimmed offset check with 40 samples and the trim register at three corners.
 
 The cmim_array figure comes from the extracted netlist instead, because the wiring that extraction adds is part of what that bench measures. It is the CPU time of `ngspice -b run.sp` in the tt folder that `signoff sim signoff/prims.toml cmim_array --corner tt` left at commit 89ad421, 0.15 to 0.22 s over three runs. At the same commit, DRC, LVS and extraction of cmimarray took 12 CPU seconds in `signoff run` on a configuration holding that cell alone, and tests/test_prim_cmim.py and tests/test_prim_cmim_array.py took 4.4 CPU seconds together.
 

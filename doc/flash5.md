@@ -1,6 +1,6 @@
 # flash5 datasheet
 
-flash5 is the 5-bit flash quantizer of annulus. This datasheet grows with the block. So far it covers the preamp core, flash5_preamp, the comparator slice built around it, flash5_slice, with its trim register flash5_trimreg, and the reference ladder, flash5_ladder. The slice exists as a schematic, and every slice figure below comes from the schematic netlist.
+flash5 is the 5-bit flash quantizer of annulus. This datasheet grows with the block. So far it covers the preamp core, flash5_preamp, the comparator slice built around it, flash5_slice, with its trim register flash5_trimreg, and the reference ladder, flash5_ladder. The slice exists as a schematic and a layout, and every slice figure below comes from the schematic netlist. The block takes its input at a common mode of 1.33 V, and the block plan at the end shows how 31 comparators, the ladder, the encoder, the bias block and the clock tree fit the area row.
 
 ## Preamp core
 
@@ -29,13 +29,13 @@ The four npn13G2 devices stand in one row with shared substrate ties, inside one
 
 ### Results
 
-The figures below come from the `signoff run signoff/flash5.toml` of `make check`, on the extracted netlist with parasitics = "rc". The bench benches/preamp.sp feeds the tails from an ideal 35 uA reference into a diode-connected copy of the tail device, holds the input at the threshold of comparator 31 (375 mV, common mode 1.40 V) and reads the differential gain at 1 kHz.
+The figures below come from `signoff run signoff/flash5.toml` at commit 89f7bed, on the extracted netlist with parasitics = "rc". The bench benches/preamp.sp feeds the tails from an ideal 35 uA reference into a diode-connected copy of the tail device, holds the input at the threshold of comparator 31 (375 mV, common mode 1.33 V) and reads the differential gain at 1 kHz.
 
 | Corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 4.26 | 3.44 | 2.72 |
-| ss | 4.53 | 3.67 | 2.91 |
-| ff | 3.97 | 3.20 | 2.52 |
+| tt | 4.13 | 3.35 | 2.67 |
+| ss | 4.39 | 3.57 | 2.85 |
+| ff | 3.84 | 3.11 | 2.47 |
 
 The project's stretch row preamp_gain asks for at least 3.0 V/V and is missed at 125 C in all three corners. The tail current is constant over temperature here, so gm falls as 1/T. The slice study takes this up with its bias.
 
@@ -49,12 +49,13 @@ Each of the 31 slices takes the preamp core and adds what a decision at 500 MHz 
 |---|---|---|
 | preamp | Q1 to Q4, R1, R2 | the core above, rppd loads of 4981 ohm to VDDA |
 | tails | M1, M2 with cascodes M3, M4 | copies of the 30 uA reference on VBN, cascode gate VBC |
-| trim | MU0 to MU5, MP0 to MP4, MN0 to MN5 | 32 units on VBT, binary groups steered by sg13_hv_nmos switches into OUTP or OUTN |
+| trim | MU0 to MU5, MP0 to MP4, MN0 to MN5 | 32 units of l = 2 um on VBT, binary groups steered by sg13_hv_nmos switches into OUTP or OUTN |
+| emitter trickles | M12 to M15 | two diode-connected sg13_hv_nmos in series from each of EA and EB to VSS, which hold the emitters down in power-down |
 | followers | Q5, Q6 with sinks M5, M6 and trickle M7, M8 | the trickle is a diode-connected sg13_hv_nmos that keeps current flowing when VBN is off |
 | second stage | M9 to M11, R3, R4 | rppd loads of about 3.4 kOhm to VDD hold the latch input near VDD |
 | latch and hold | flash5_latch | StrongARM deciding on CLK rising, with a hold latch set from the inverters S and R, see Latch below |
 
-The trim unit mirrors its own bias line VBT rather than VBN. The unit devices are long (l = 6 um) and the tail devices short (l = 0.5 um), and a common gate would let their ratio drift by about 30 % from -40 C to 125 C. With eight units in their own diode on VBT, fed from the bias block in proportion to the tail reference, the ratio holds and the input-referred step scales with VT as the npn offset does. The trim code counts units steered into OUTP, and code 16 balances the loads because a fixed unit always flows into OUTN.
+The trim unit mirrors its own bias line VBT rather than VBN. The unit devices are long (l = 2 um) and the tail devices short (l = 0.5 um), and a common gate would let their ratio drift with temperature. The units were 6 um long until the slice redraw, which shortened them to fit the block plan, and the trim step over temperature in After the redraw below shows that the step still tracks the offset. With eight units in their own diode on VBT, fed from the bias block in proportion to the tail reference, the ratio holds and the input-referred step scales with VT as the npn offset does. The trim code counts units steered into OUTP, and code 16 balances the loads because a fixed unit always flows into OUTN.
 
 ### Slice ports
 
@@ -67,6 +68,28 @@ The trim unit mirrors its own bias line VBT rather than VBN. The unit devices ar
 | VBN, VBC, VBT | input | tail mirror gate, tail cascode gate and trim unit gate, from the bias block |
 | Q, QB | output | held decision, Q high above threshold |
 | VDDA, VDD, VSS | supply | |
+
+### Input common mode
+
+The ladder, the slice and the CTLE ahead of flash5 share one input common mode, 1.33 V. The ladder runs from VRN at 1.13 V to VRP at 1.53 V, its midpoint VCMO sits at 1.33 V, and full scale is 0.2 V either side of it on each input. Three limits close in on this choice, each at its own worst corner.
+
+| Limit | Worst point | Hand figure at 1.40 V | Hand figure at 1.33 V | Simulated at 1.33 V | Simulated at 1.40 V |
+|---|---|---|---|---|---|
+| CTLE output rise above the common mode, at least 0.20 V | ss, VDDA 1.57 V | 0.17 V | 0.24 V | 0.240 V | 0.170 V |
+| base-collector forward bias of an input device, at most 0.4 V | ss, 125 C | 0.44 V | 0.37 V | 0.366 V | 0.440 V |
+| emitter of pair A above VSS, lowest tap | ss, -40 C | 0.37 V | 0.30 V | 0.320 V | 0.390 V |
+
+The CTLE has resistor loads to VDDA, so its output can rise at most to VDDA, and at ss VDDA is 1.57 V. The hand figure is VDDA less the common mode. A resistor-loaded npn13G2 pair held at 1.33 V and 1.40 V at ss, 125 C reaches the same figures.
+
+The base-collector figure is taken for comparator 1, whose input device sees the top of full scale, 1.53 V, plus a common-mode error of 25 mV, with trim code 0 so that all units flow into the on-side load. At ss, 125 C that load, about 5.59 kOhm with its temperature coefficient, carries about 68 uA: 28.0 uA from each tail, 11.1 uA from the trim units and 0.8 uA of trickle. OUTN then sits at 1.57 V less 0.380 V, 1.189 V, and the base at 1.555 V is 0.366 V forward of it. The simulation gives 0.366 V.
+
+The tail keeps the lower pair's emitter above its cascode stack. For comparator 1 at its threshold the bases of pair A sit at tap 1, 0.19 V below the common mode, and 25 mV lower with the common-mode error. The hand figure takes them 0.2 V and 25 mV below the common mode, 1.105 V at 1.33 V, and VBE as 0.80 V at the 24 uA that each tail carries at ss, -40 C with the bench's bias stand-in. The tail M1 then sits at 0.149 V and the cascode M3 needs 0.131 V of saturation voltage, so the emitter must stay above about 0.28 V. It does so with 40 mV to spare at 1.33 V, and at 1.30 V the emitter would fall to 0.290 V. M1 carries 23.73 uA against 23.85 uA at 1.40 V, 0.5 % less, so the lower common mode costs the tail nothing that the decision bench can see.
+
+A lower common mode raises the collector-emitter voltage of the input devices. At ff, -40 C with the input at the bottom of full scale and code 0 the largest VCE is 1.254 V at 1.33 V against 1.183 V at 1.40 V, still well under the 1.5 V of vce_static.
+
+These points were run in study decks outside the repository, one ngspice operating point each on the slice schematic at commit 3c250ab and on the resistor-loaded pair, and they are not kept as tests. The offset and decision benches now run at 1.33 V, with the taps of comparator 1 at 1.5175 V and 1.1425 V, and both print vbc_max_v, the largest base-collector forward voltage of any npn13G2 in the slice. The offset bench prints it after the trim search as well. The project's stretch rows vbc_max and vbc_max_trimmed hold it under 0.4 V, and After the redraw below gives the figures. The bench's figure stays below the hand figure of the table, because the bench holds the common mode at 1.33 V with no error.
+
+The CTLE's own pending row still names the 1.40 V of the first plan. Its tran bench will read its swing against the 1.33 V chosen here.
 
 ### Trim register
 
@@ -210,6 +233,32 @@ At ff, 125 C with the 500 MHz clock one slice draws 92.5 uA from VDDA and 73.9 u
 
 Against the 6 mA row this leaves 0.58 mA for the encoder and the clock tree, which the design review measured at about 0.6 mA for the clock tree alone, and no room for the 0.5 mA margin that the budget asks. The VDD share is the one to cut: the latch takes 41.8 uA of it at ff, 125 C in one run of benches/latch.sp by hand at VDD 1.32 V, 1.27 V input common mode and 10 mV, which is not kept as a test, and the second-stage tail carries a copy of the 30 uA reference. The two add to about 72 uA against the 73.9 uA of the slice, which checks the VDD figure. The test test_common_mode_and_currents_match_hand_values checks the VDDA figure at tt, 27 C, 81.3 uA against a hand sum of 87.8 uA from the mirror ratios.
 
+### Power-down of the preamp
+
+While PD is high the bias block pulls VBN, VBC and VBT to VSS, so the tails, the trim units and the follower sinks stop. The inputs may then sit anywhere up to VDDA, for instance when a CTLE beside flash5 is powered down too. An input device whose base is at VDDA still passes whatever current its emitter node can sink, and the emitter node EA or EB rises until the npn13G2's VBE matches that current. Held only by the leakage of the off tail stack, EA settles at 1.375 V at ff, 125 C with the inputs at VDDA (1.73 V), on the drain of the sg13_lv cascode M3 whose gate is at 0 V. That is past the 1.35 V that lv_voltage allows any sg13_lv terminal pair, in power-down too.
+
+Each emitter node therefore has a trickle to VSS, two diode-connected sg13_hv_nmos in series (M12 and M14 on EA, M13 and M15 on EB). The npn13G2 passes about 1 nA at 0.27 V of VBE at 125 C and a decade more for each 79 mV, so holding EA under 1.35 V with the base at 1.73 V needs about 0.1 uA. Two devices in series pass that much near 1.3 V and almost nothing at the 0.3 to 0.8 V where EA sits in normal operation.
+
+| Trickle on each emitter node | EA at ff, 125 C, inputs at VDDA | VDDA current of the slice in power-down |
+|---|---|---|
+| none | 1.375 V | 6.80 uA |
+| one diode-connected device, w = 0.3 um, l = 2 um | 1.197 V | 13.26 uA |
+| two such devices in series, as drawn | 1.303 V | 7.09 uA |
+
+The single device of the first drawing held EA lower but drew 3.4 uA from each node in power-down and up to 1.4 uA in normal operation at ff, 125 C, 5 % of a tail. The series pair keeps 47 mV below the limit and adds 0.3 uA to the slice's power-down current. sg13_hv_nmos cascodes in place of M3 and M4 were not taken, because at ss, -40 C they need a gate-source voltage of about 0.87 V, which the tail's headroom of the section Input common mode cannot give, and VBC would have to change with them. The figures of the table come from edited copies of the slice_powerdown deck at ff, 125 C, run outside the repository.
+
+The bench benches/slice_powerdown.sp holds the slice with VBN, VBC and VBT at 0 V, the clock stopped and the trim word at mid code, and writes three operating points.
+
+| Operating point | Inputs and taps | VDD |
+|---|---|---|
+| inputs at VDDA | VDDA | on |
+| top of the input range | 1.555 V, full scale plus the common-mode error | on |
+| VDDA first | VDDA | 0 V, as while VDDA ramps before VDD |
+
+benches/lv_voltage.py reads every node voltage of the three points against the slice netlist and prints lv_vmax_v, the largest voltage across any terminal pair of any sg13_lv device, gate, drain, source and bulk. The project's stretch row slice_powerdown_lv holds it under 1.35 V at the nine points. The planted fault emitter_trickle_missing removes M12 to M15 from the schematic, and tests/test_lv_voltage.py must then fail.
+
+The slice's power-down current of about 7 uA at ff, 125 C comes mostly from the follower trickles M7 and M8, which keep the followers drawing from VDDA while VBN is off. 31 slices draw about 0.22 mA there, far over the 10 uA of the stretch row powerdown_leakage. That row has no bench yet, and the bias block's power-down bench will read it.
+
 ### Latch
 
 flash5_latch is a StrongARM latch whose regeneration is helped by two skewed inverters, followed by a hold latch that no longer loads the regenerating nodes. The clock comes from the clock tree of the top straight into the tail M1 and the four precharge devices. There is no buffer inside the cell.
@@ -331,18 +380,20 @@ decision_time holds at all nine points on the schematic, with 7.9 ps to spare at
 
 ## Layouts of the slice cells
 
-The latch, the flip-flop and the trim register are drawn from the project's MOS primitives and signed off as cells of signoff/flash5.toml with R+C extraction. In each the NMOS devices stand in a row inside a ptap ring tied to VSS and the PMOS devices in a row above inside an ntap ring tied to VDD, with Metal3 tracks for the signal nets between the rows. The guard ring check of `make check` finds every device of the three cells inside a closed ring tied to its supply.
+The latch, the flip-flop, the trim register and the slice are drawn from the project's device primitives. The latch, the flip-flop and the trim register are signed off as cells of signoff/flash5.toml with R+C extraction. The guard ring check of `make check` finds every device of the four cells inside a closed ring tied to its supply.
 
-| Cell | Size | Devices | Layout notes |
+| Cell | Size | Area | Layout notes |
 |---|---|---|---|
-| flash5_latch | 33.06 x 15.655 um | 27 | a mirror image about its axis, with SB and RB, Q and QB on track rows that swap at the axis |
-| flash5_dff | 28.16 x 8.59 um | 24 | D on Metal2 at the left edge and Q at the right edge at the same height, so that copies abut into a chain |
-| flash5_trimreg | 144.76 x 8.59 um | 122 | five abutted flash5_dff and the TDOUT inverter in rings of its own |
-| flash5_slice | 110.30 x 65.91 um | 65 and 6 npn13G2 | front end in its own rings, with flash5_latch placed as a cell |
+| flash5_latch | 33.06 x 15.655 um | 517.55 um2 | a mirror image about its axis, with SB and RB, Q and QB on track rows that swap at the axis |
+| flash5_dff | 9.375 x 7.07 um | 66.28 um2 | strips of a PMOS over an NMOS sharing their gate, D at the left edge and Q at the right edge at the same height, so that copies abut into a chain |
+| flash5_trimreg | 43.49 x 7.07 um | 307.47 um2 | five abutted flash5_dff cores and the TDOUT inverter in one ptap ring and one ntap ring |
+| flash5_slice | 56.22 x 21.87 um | 1,229.5 um2 | the whole front end in one ptap ring, with flash5_latch placed as a cell in the top right corner |
 
-The whole slice, flash5_slice, is drawn as well: the six npn13G2 in one ptap ring, the tails with their cascodes, the second stage, the loads, the sg13_hv_nmos switches and the trim units each in rings of their own, and the latch placed beside the second stage. It measures 110.30 x 65.91 um, and the long 16-finger MSB trim unit sets its width. In a separate sign-off run of that cell alone it passed DRC (6.4 s), LVS (62 devices and 23 ports, 0.9 s, 65 devices with the redrawn latch) and R+C extraction (2.3 s), and the guard ring check of `make check` passes on it.
+The flip-flop takes 66.28 um2, 1.3 times the 52.6 um2 of the kit's sg13g2_dfrbp_1 as the kit's LEF gives it. It is the same static master-slave circuit as before, with its devices cut to 0.5 um PMOS and 0.3 um NMOS and drawn as strips in one pair of rings shared by the whole register. The register, 144.76 x 8.59 um before, now fits under the slice.
 
-It is not yet a laid-out cell of signoff/flash5.toml, so the slice rows are still held on the schematic. One `signoff run` with it in the configuration showed two problems. The decision bench on the extracted netlist scored 2000 ps, a wrong or missing decision, at all nine points, and the offset row took 994 s of spec time on 8 cores, with one sample at ss, 27 C that did not converge. The first needs its cause found before the extracted rows mean anything, and the second would take CI past its 60 minutes on 2 cores.
+The slice stands in one ptap ring. The two output loads lie in a column at the left edge, and the npn13G2 block and the latch share the top band. Under the npn block, row A holds the tails with their cascodes, the follower sinks and the second stage. Row B holds the trim units, the 16-finger MSB unit in a lower row and the other units turned over above it, with their gates facing across the VBT band. Row C along the bottom edge holds every sg13_hv_nmos device, the trim switches, the follower trickles and the emitter trickles, under one ThickGateOx box, and the trim register abuts there. Before the redraw the slice measured 110.30 x 65.91 um, with every group of devices in a ring of its own and the trim units 6 um long.
+
+flash5_slice is not yet a laid-out cell of signoff/flash5.toml, so the slice rows are still held on the schematic. A scratch configuration holding the slice alone, `signoff run --only drc,lvs`, passed DRC and LVS at commit 89f7bed. An earlier `signoff run` with the old slice in the configuration showed two problems. The decision bench on the extracted netlist scored 2000 ps, a wrong or missing decision, at all nine points, and the offset row took 994 s of spec time on 8 cores, with one sample at ss, 27 C that did not converge. The extracted slice is the next issue's work.
 
 ## Reference ladder
 
@@ -371,24 +422,44 @@ Each segment lies turned by 90 degrees, its 16 um width along the column and a h
 
 Each tap drops through a hole in the Metal2 shield to its joint, 1 um above the lower end of its upper head, and runs on a 0.3 um Metal3 line across the whole cell over a Metal2 band 0.5 um wider on each side. The bands meet the Metal2 spine at the left edge. Each capacitor lies over its own column just above its tap line, its top plate takes the tap through a stack to TopMetal1, and its bottom plate runs on Metal5 to the spine. A ptap strip under the columns makes the substrate node of every rppd.
 
-The rows are as far apart as the drawn flash5_slice is tall, 65.91 um today, so the ladder follows the slice when the slice is redrawn. Two rows of segments must stay 1 um apart, which sets a least pitch of 17.4 um, and a pitch under it is refused. At today's pitch the cell measures 14.93 x 1024.92 um, 15,302 um2 as the area figure of the clean-clone `.ci/run` of commit 88d9634 reports it. At the least pitch it measures 14.93 x 297.27 um, read from a layout drawn by hand at that pitch from the sources of commit 8212492. A configuration holding that cell alone passed DRC and LVS, and so did the cell drawn at 25 um and 40 um. These runs are not kept as tests.
+The rows are as far apart as one comparator is tall, flash5_slice and flash5_trimreg together, rounded up to 20 nm. That is 28.94 um at commit 89f7bed, and the ladder follows when either cell is redrawn. Two rows of segments must stay 1 um apart, which sets a least pitch of 17.4 um, and a pitch under it is refused. At 28.94 um the cell measures 14.93 x 470.37 um, 7,022.6 um2 as the area figure of `signoff run signoff/flash5.toml` at commit 89f7bed reports it. At the least pitch it measures 14.93 x 297.27 um, read from a layout drawn by hand at that pitch from the sources of commit 8212492. A configuration holding that cell alone passed DRC and LVS, and so did the cell drawn at 25 um and 40 um. These runs are not kept as tests.
 
-The block's area plan does not close yet. Sixteen rows of two slices beside the ladder, 31 trim registers and the encoder's 5,000 um2 come to 291,929 um2 at today's slice against the 72,000 um2 that leaves a tenth of the area row spare. The test test_block_plan_fits_the_area_row_with_margin holds this plan and is listed as a miss until the slice redraw brings the comparator to its share.
+The section Block plan places the ladder between the two columns of comparators.
 
 The decoupling capacitors are single cap_cmim devices drawn by the cmim primitive. The cmim-array primitive splits its units into two matched halves for a ratio, which a lone tap capacitor does not need.
 
 ### Settling
 
-A tap capacitor halves the peak of a kick but keeps its charge longer, and a charge still on the tap at the next rising edge moves the next decision. The capacitor is therefore small, so that the loaded ladder settles within the clock period. The ladder bench kicks 1 fC into every tap at each rising edge of a 500 MHz clock and, in the tenth period, reads the largest peak on any tap and the largest residual just before the next edge. The figures come from `signoff sim signoff/flash5.toml ladder` on the extracted netlist at commit 8212492.
+A tap capacitor halves the peak of a kick but keeps its charge longer, and a charge still on the tap at the next rising edge moves the next decision. The capacitor is therefore small, so that the loaded ladder settles within the clock period. The ladder bench kicks 1 fC into every tap at each rising edge of a 500 MHz clock and, in the tenth period, reads the largest peak on any tap and the largest residual just before the next edge. The figures come from `signoff run signoff/flash5.toml` on the extracted netlist at commit 89f7bed, with the rows 28.94 um apart.
 
 | Corner | kick_peak_mv | memory_pct, -40 C to 125 C |
 |---|---|---|
-| tt | 15.1 | 1.39 to 1.50 |
-| ss | 14.3 | 2.61 to 2.80 |
-| ff | 16.0 | 0.62 to 0.67 |
+| tt | 15.9 | 1.07 to 1.16 |
+| ss | 15.0 | 2.12 to 2.28 |
+| ff | 17.0 | 0.45 to 0.49 |
 
-memory_pct is the residual as a share of the peak, and the project's row ladder_memory holds it under 10 %. The peak of 15 mV for each femtocoulomb means that the slices may kick each tap by at most about 0.4 fC a decision to stay within the 6 mV kickback row. The slice's own kick charge has not been measured yet, so the dynamic bench decides whether this capacitor stands. The peak was compared once with the charge over the capacitor, 22.1 mV by hand for 1 fC on 46 fF. The schematic gives 19.2 mV at tt, 27 C in test_kick_peak_matches_charge_over_capacitance, and the extracted netlist less, because the wiring adds to the capacitor.
+memory_pct is the residual as a share of the peak, and the project's row ladder_memory holds it under 10 %. The peak of 15 to 17 mV for each femtocoulomb means that the slices may kick each tap by at most about 0.35 fC a decision to stay within the 6 mV kickback row. The slice's own kick charge has not been measured yet, so the dynamic bench decides whether this capacitor stands. The peak was compared once with the charge over the capacitor, 22.1 mV by hand for 1 fC on 46 fF. The schematic gives 19.2 mV at tt, 27 C in test_kick_peak_matches_charge_over_capacitance, and the extracted netlist less, because the wiring adds to the capacitor.
 
 ### Sign-off
 
 flash5_ladder is a cell of signoff/flash5.toml with parasitics = "c", because Magic's resistance extraction fails on cells without MOS devices. The extracted netlist therefore has no wire resistance, and the bars, the bridge and the cuts at VRN and VRP are not in it. `make check` runs the shields check on it and on the rppd-ladder primitive. The check traces every TAP net from its label through the metals and vias. It fails unless the VSS shield on Metal2 covers the net's Metal3 line everywhere outside its own drop holes, and unless the net holds nothing larger than a via pad on any metal but its route and the metals where it meets its devices, Metal1 and TopMetal1 here. The fault shield_missing removes the shield band under the left line of TAP7, and the check must then fail on TAP7.
+
+## Block plan
+
+flash5 must fit 80,000 um2, and the plan keeps a tenth of that spare, so it holds the block to 72,000 um2. The comparators stand in 16 rows on both sides of the ladder strip. Row k holds comparator k on the left and comparator 32 - k on the right, so that both take their taps straight off the ladder's row k. A comparator is one flash5_slice with its flash5_trimreg abutted below it. The register is narrower than the slice, and its free corner takes the comparator's clock leaf of two inverters.
+
+| Share | Size | Area |
+|---|---|---|
+| comparator, slice and trim register | 56.22 x 28.94 um | 1,627 um2 |
+| comparator array, 16 rows of two comparators and the ladder strip | 127.37 x 470.37 um | 59,911 um2 |
+| bias block, in the free right-hand place of row 16 | 56.22 x 28.94 um | inside the array |
+| channel under the array, for the clock trunk, the trim chain's turns and the supply straps | 127.37 x 8 um | 1,019 um2 |
+| encoder, across the width of the array | 127.37 x 39.26 um | 5,000 um2 |
+| guard and supply ring round the block | 3 um on each side | 3,906 um2 |
+| block | 133.37 x 523.63 um | 69,836 um2 |
+
+The array is as tall as the ladder at the comparator pitch, 470.37 um, a little more than 16 comparators, because the ladder's row 0 holds VRN and VRP below comparator 1. Row 16 holds only comparator 16, whose taps both come from the ladder's midpoint, so the bias block takes the other place and feeds VBN, VBC and VBT to both columns over the shortest run. The Q outputs, the trim chain and the clock run over the comparators on Metal4 and Metal5 lanes, down to the encoder and the channel, and take no area of their own.
+
+The figures come from the cells of commit 89f7bed. tests/test_cell_ladder.py rebuilds the plan from the drawn slice, trim register and ladder in test_block_plan_fits_the_area_row_with_margin and test_comparator_fits_its_share, so a cell that grows past the plan fails `make check`. The project's rows slice_area and trimreg_area hold the two comparator cells at 1,280 um2 and 320 um2, which together leave the plan inside its limit. trimreg_area is met in `signoff run` and binding. slice_area is a stretch row, because flash5_slice is not yet a laid-out cell of signoff/flash5.toml and its area figure does not exist there. A scratch configuration of the slice alone gave 1,229.5 um2.
+
+The encoder, the bias block and the clock trunk are not drawn yet, so their shares are budgets. The encoder has its own 5,000 um2 in the architecture, and the bias block and the trunk must fit the places given here.
