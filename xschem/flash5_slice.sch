@@ -484,7 +484,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2120 -730 0 1 {name=l152 lab=EA}
 C {lab_pin.sym} 2080 -700 0 0 {name=l153 lab=EA}
-C {lab_pin.sym} 2120 -670 0 1 {name=l154 lab=VSS}
+C {lab_pin.sym} 2120 -670 0 1 {name=l154 lab=EAT}
 C {lab_pin.sym} 2120 -700 0 1 {name=l155 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -700 0 0 {name=M13
 l=2u
@@ -496,6 +496,30 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2320 -730 0 1 {name=l156 lab=EB}
 C {lab_pin.sym} 2280 -700 0 0 {name=l157 lab=EB}
-C {lab_pin.sym} 2320 -670 0 1 {name=l158 lab=VSS}
+C {lab_pin.sym} 2320 -670 0 1 {name=l158 lab=EBT}
 C {lab_pin.sym} 2320 -700 0 1 {name=l159 lab=VSS}
-T {emitter trickles hold EA and EB down in power-down} 2000 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -600 0 0 {name=M14
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -630 0 1 {name=l160 lab=EAT}
+C {lab_pin.sym} 2080 -600 0 0 {name=l161 lab=EAT}
+C {lab_pin.sym} 2120 -570 0 1 {name=l162 lab=VSS}
+C {lab_pin.sym} 2120 -600 0 1 {name=l163 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -600 0 0 {name=M15
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 -630 0 1 {name=l164 lab=EBT}
+C {lab_pin.sym} 2280 -600 0 0 {name=l165 lab=EBT}
+C {lab_pin.sym} 2320 -570 0 1 {name=l166 lab=VSS}
+C {lab_pin.sym} 2320 -600 0 1 {name=l167 lab=VSS}
+T {emitter trickles, two diodes in series each, hold EA and EB down in power-down} 2000 -800 0 0 0.3 0.3 {}

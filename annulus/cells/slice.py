@@ -55,6 +55,7 @@ NARROW = 0.2
 
 # Row C: the switch and trickle channels, and the output tracks above them
 SWITCH_Y = 0.8
+TRICKLE_GAP = 0.1
 GATE_CONTACT = 0.36
 TRACK_OUTP = 0.79
 TRACK_OUTN = 1.3
@@ -223,7 +224,7 @@ def draw(layout):
         loads[net] = (trans * output_load.port("MINUS").box, trans * output_load.port("PLUS").box)
     load_right = EDGE_LOAD + load_box.width() + LOAD["w"] + LOAD_GAP
 
-    # Row C: the trickles under their followers and tails, the switch pairs under their trim units
+    # Row C: the trickle stacks at both ends, the switch pairs under their trim units
     switch_y = SWITCH_Y
     trim_low = TRIM_LOW
     trim_high = trim_low + TRIM_PITCH
@@ -394,30 +395,48 @@ def draw(layout):
         unit_bars[bit] = (y, item.box.left + 0.3, item.box.right - 0.3)
         wire(cell, "Metal3", [(item.box.left + 0.3, y), (item.box.right - 0.3, y)], WIDTH)
 
-    # Row C: trickles with their drains under the Metal4 risers, M13 past the switches
+    # Row C: the trickle stacks packed from the left edge, each drain jogging on Metal4 to its riser
     trickle = nmos_hv(layout, **TRICKLE)
-    trickle_drain = trickle.port("D").box.center().x
     risers = {"EA": (column[0], emitter_y), "FP": (fp_x, fp_top[1]), "FN": (fn_x, fn_land), "EB": (column[2], emitter_y)}
     hv = []
 
-    def trickle_at(x, mirror):
-        item = Placed(cell, trickle, x + trickle_drain if mirror else x - trickle_drain, switch_y, mirror_x=mirror)
+    def trickle_at(left, mirror, grounded=True):
+        item = _placed_at(cell, trickle, left, switch_y, mirror_x=mirror)
         hv.append(item)
         bar = _gate_head(cell, item)
         drain = item.strap("D")[0]
         rect(cell, "Metal1", min(bar.left, drain.left), bar.bottom, max(bar.right, drain.right), bar.top)
         rect(cell, "Metal1", drain.left, drain.top, drain.right, bar.bottom)
-        centre = drain.center()
-        _pad(cell, centre.x, centre.y)
-        stack(cell, "Metal1", "Metal4", centre.x, centre.y)
-        for strap in item.strap("S"):
-            _down(cell, strap, -0.1)
+        if grounded:
+            for strap in item.strap("S"):
+                _down(cell, strap, -0.1)
         return item
 
-    for net, mirror in (("EA", False), ("FP", True), ("FN", False)):
+    def lift(item):
+        centre = item.strap("D")[0].center()
+        _pad(cell, centre.x, centre.y)
+        stack(cell, "Metal1", "Metal4", centre.x, centre.y)
+        return centre
+
+    def join(upper, lower):
+        source, drain = upper.strap("S")[0], lower.strap("D")[0]
+        rect(cell, "Metal1", min(source.left, drain.left), max(source.bottom, drain.bottom),
+             max(source.right, drain.right), min(source.top, drain.top))
+
+    # Start where the unturned M12 had its drain under the EA riser, and turn M12 and M14 over to meet on EAT
+    left = column[0] - trickle.port("D").box.center().x + trickle.cell.dbbox().left
+    upper = trickle_at(left, True, grounded=False)
+    lower = trickle_at(upper.box.right + TRICKLE_GAP, True)
+    join(upper, lower)
+    placed = {"EA": upper}
+    left = lower.box.right + TRICKLE_GAP
+    for net, mirror in (("FP", True), ("FN", False)):
+        placed[net] = trickle_at(left, mirror)
+        left = placed[net].box.right + TRICKLE_GAP
+    for net, item in placed.items():
+        centre = lift(item)
         x, top = risers[net]
-        item = trickle_at(x, mirror)
-        wire(cell, "Metal4", [(x, item.strap("D")[0].center().y), (x, top)], WIDTH)
+        wire(cell, "Metal4", [(centre.x, centre.y), (x, centre.y), (x, top)], WIDTH)
     wire(cell, "Metal4", [fp_top, (fp_x, fp_top[1])], WIDTH)
 
     # Row C: the switch pairs, MP turned over so that it shares its source with MN, each under its unit
@@ -473,12 +492,13 @@ def draw(layout):
         sources[bit] = x
         start = max(item.box.right for _, item in members) + 0.1
 
-    # Place M13 last and bring EB over on a Metal4 jog above the switch row
-    x = start + trickle_drain - trickle.cell.dbbox().left
-    item = trickle_at(x, False)
-    drain_y = item.strap("D")[0].center().y
+    # Place M13 and M15 last, turned over like M12 and M14, and bring EB over on a Metal4 jog above the switch row
+    upper = trickle_at(start, True, grounded=False)
+    lower = trickle_at(upper.box.right + TRICKLE_GAP, True)
+    join(upper, lower)
+    centre = lift(upper)
     riser_x, riser_top = risers["EB"]
-    wire(cell, "Metal4", [(x, drain_y), (x, EB_JOG), (riser_x, EB_JOG), (riser_x, riser_top)], WIDTH)
+    wire(cell, "Metal4", [(centre.x, centre.y), (centre.x, EB_JOG), (riser_x, EB_JOG), (riser_x, riser_top)], WIDTH)
 
     # Cover all sg13_hv_nmos devices of row C with one ThickGateOx box
     oxide = bound([item.box for item in hv])
