@@ -21,7 +21,7 @@ def shift_tap(millivolts):
     half = millivolts * 1e-3 / 2
 
     def edit(lines):
-        taps = {"Vtp ": f"Vtp vtp 0 {{1.5875 + {half}}}", "Vtn ": f"Vtn vtn 0 {{1.2125 - {half}}}"}
+        taps = {"Vtp ": f"Vtp vtp 0 {{1.5175 + {half}}}", "Vtn ": f"Vtn vtn 0 {{1.1425 - {half}}}"}
         return [taps.get(line[:4], line) for line in lines]
     return edit
 
