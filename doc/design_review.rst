@@ -202,3 +202,53 @@ One fresh reviewer read the redrawn flash5_latch, its benches and the datasheet 
      - low
      - Not acted on. The latch bench times the later of Q and QB, and the decision bench times Q in both polarities, so each path is measured.
      - The latch bench's tq10_ps and tq1_ps and the decision bench's tdec_ps.
+
+Review of the slice redraw
+--------------------------
+
+One fresh reviewer read the redrawn slice, trim register and ladder, the input common mode, the power-down bench and the block plan at commit efa5986, against the architecture and the locked limits. It ran ngspice decks of its own on copies of the slice schematic netlist, read the built layouts with KLayout's Python, and worked the rest by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 32 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 5.1
+     - With the emitter trickles as two w = 0.3 um, l = 2 um devices in series, EA reaches 1.341 V in power-down at ss MOS with the bcs npn13G2 corner, 125 C and VDDA at 1.73 V, a crossing that the nine signed-off points do not hold. Under mismatch the mean is 1.343 V with a sigma of 2.6 mV, so mean plus three sigma is 1.351 V against the 1.35 V of lv_voltage.
+     - high
+     - M12 to M15 are now w = 1.0 um, l = 0.5 um, still two in series on each node.
+     - The section Power-down of the preamp of the flash5 datasheet gives the study at that crossing. The stretch row slice_powerdown_lv runs at the nine points of every `signoff run`, and the crossings configuration of todo:flash5:crossings must run slice_powerdown with VDDA at its maximum.
+   * - 5.2
+     - A single diode-connected trickle on each emitter node moved the threshold of comparator 31 at ff, 125 C by -1.93 mV and +1.06 mV for a common-mode error of +25 mV and -25 mV, against -0.83 mV and +0.02 mV with no trickle, which a trim made at one common mode cannot take out.
+     - medium
+     - The trickle is a series pair, which the reviewer found to move the threshold as little as no trickle at all.
+     - The crossings at +-25 mV of input common mode, planned with todo:flash5:crossings.
+   * - 5.3
+     - The pitch added the slice and register heights with no gap, but the register's NWell at its top edge then lies 0.03 um from the slice's ptap ring, against the 0.24 um of NW.f. The trim pins of the two cells also lie in different orders, and with the left edges aligned the Metal2 stubs short T2 to TB2 and TB4 to T0.
+     - high
+     - The comparator pitch now keeps a 0.24 um gap, 29.18 um in all, and the block plan grows to 70,316 um2. A scratch configuration holding the two built cells stacked with that gap passed DRC, and failed NW.f, M2.a and M2.b with no gap. The pins are to be reordered on Metal3 over the register in the comparator cell.
+     - test_default_pitch_is_the_comparator_height and test_block_plan_fits_the_area_row_with_margin. The comparator cell, with its DRC and LVS, comes with the trim chain.
+   * - 5.4
+     - The 1.33 V common mode leaves little on each of its limits. At ss, 125 C the base-collector bias of comparator 1 at the top of the range with +25 mV of error and code 0 is 0.358 V with the bench's 30 uA tails, 0.392 V with 10 % more current and 0.424 V with 20 % more. preamp_gain would need about 21 % more tail current at ff, 125 C. The lower pair's emitter keeps 0.320 V at ss, -40 C against the 0.28 V its tail needs, and with +25 mV of error the top of the input range is only 15 mV under VDDA at ss for the CTLE.
+     - medium
+     - Not acted on yet. The bias block must hold the product of tail current and load resistance over the corners, for instance with a current proportional to VT over an rppd resistor, rather than mirror a fixed IBIAS. The CTLE issue takes the 15 mV figure as its linearity limit.
+     - vbc_max and vbc_max_trimmed with the bias block in place of the bench's references, at ss, 125 C and at +-25 mV of common-mode error.
+   * - 5.5
+     - The plan sends VBN, VBC and VBT as gate voltages from row 16 to comparators up to 470 um away, with no budget for the drop in VSS. 10 mV between a slice's VSS and its bias reference changes the slice current by -16 % at tt, 27 C and -7 % at ff, 125 C, and 16 comparators on a 3 um Metal5 VSS strap drop about 18 mV at its far end.
+     - medium
+     - Not acted on yet. The bias block is to send currents to a local diode for every row or two, with a VSS mesh on the top metals and at most 1 mV between the bias reference and any tail.
+     - A static bench of the flash5 top on extracted supplies that prints the spread of tail current over the rows.
+   * - 5.6
+     - The lanes that the plan runs over the comparators have little room. The slice leaves 11.5 um of free full-height Metal4 columns and 2.7 um of Metal3, so the Q lines, the clocks, the inputs, the bias lines and the supplies land on Metal5 over the OUTP and OUTN trunks and the latch input lanes, which are sensitive to a fraction of a femtofarad.
+     - medium
+     - Not acted on yet. The comparator cell is to carry a Metal5 VSS shield over those nets and its lanes on the top metals.
+     - The extracted comparator with its lanes, with the nominal offset found by decisions.
+   * - 5.7
+     - With the trim units at l = 2 um the mid-code step (15 to 16) spreads by 0.37 units in 300 Monte Carlo samples of the trim units at tt, 27 C, against 0.145 units at l = 6 um. MU4's drain sits at 0.146 V at ss, -40 C, which leaves it about 5 % short, so the mid step is 0.71 to 0.78 of a normal step. The worst of 31 slices may then keep about 1.6 mV of residual at tt, 125 C.
+     - low
+     - Not acted on yet. MP4 and MN4 are to be widened to 16 times the width of the least significant switch, and a Monte Carlo test of the trim steps' monotonicity added. The reviewer's tracking figures agree with the datasheet's, a step 1.57 times larger at 125 C than at -40 C.
+     - offset_sigma at 125 C in every `signoff run`, 20 samples a point. The monotonicity test is not written yet.

@@ -194,10 +194,10 @@ def test_pitch_off_the_grid_is_refused():
 
 
 def test_default_pitch_is_the_comparator_height():
-    print("ladder: default pitch against the drawn slice and trim register")
+    print("ladder: default pitch against the drawn slice, the well gap and the trim register")
     from annulus.cells import slice, trimreg
 
-    height = new_cell_box(slice.draw).height() + new_cell_box(trimreg.draw).height()
+    height = new_cell_box(slice.draw).height() + ladder.WELL_GAP + new_cell_box(trimreg.draw).height()
     pitch = ladder.comparator_pitch()
     assert height <= pitch < height + 0.02 + 1e-9
 

@@ -80,12 +80,17 @@ def row_of(index):
     return index if index <= FOLD else SEGMENTS - index
 
 
+# Space from the register's NWell to the slice's substrate tie (NW.f), in um
+WELL_GAP = 0.24
+
+
 def comparator_pitch():
-    """Height of one comparator, flash5_slice with flash5_trimreg abutted below it, on a 20 nm step."""
+    """Height of one comparator, flash5_slice over flash5_trimreg, on a 20 nm step."""
     from ..layout import new_layout
     from . import slice, trimreg
 
-    height = 0.0
+    # Keep NW.f between the register's NWell at its top edge and the slice's ptap ring
+    height = WELL_GAP
     for draw in (slice.draw, trimreg.draw):
         layout = new_layout()
         draw(layout)

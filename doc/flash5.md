@@ -393,7 +393,7 @@ The flip-flop takes 66.28 um2, 1.3 times the 52.6 um2 of the kit's sg13g2_dfrbp_
 
 The slice stands in one ptap ring. The two output loads lie in a column at the left edge, and the npn13G2 block and the latch share the top band. Under the npn block, row A holds the tails with their cascodes, the follower sinks and the second stage. Row B holds the trim units, the 16-finger MSB unit in a lower row and the other units turned over above it, with their gates facing across the VBT band. Row C along the bottom edge holds every sg13_hv_nmos device, the trim switches, the follower trickles and the emitter trickles, under one ThickGateOx box, and the trim register abuts there. Before the redraw the slice measured 110.30 x 65.91 um, with every group of devices in a ring of its own and the trim units 6 um long.
 
-flash5_slice is not yet a laid-out cell of signoff/flash5.toml, so the slice rows are still held on the schematic. A scratch configuration holding the slice alone, `signoff run --only drc,lvs`, passed DRC and LVS at commit 89f7bed. An earlier `signoff run` with the old slice in the configuration showed two problems. The decision bench on the extracted netlist scored 2000 ps, a wrong or missing decision, at all nine points, and the offset row took 994 s of spec time on 8 cores, with one sample at ss, 27 C that did not converge. The extracted slice is the next issue's work.
+flash5_slice is not yet a laid-out cell of signoff/flash5.toml, so the slice rows are still held on the schematic. A scratch configuration holding the slice alone, `signoff run --only drc,lvs`, passed DRC and LVS at commit 0e39336, with the emitter trickles as drawn. An earlier `signoff run` with the old slice in the configuration showed two problems. The decision bench on the extracted netlist scored 2000 ps, a wrong or missing decision, at all nine points, and the offset row took 994 s of spec time on 8 cores, with one sample at ss, 27 C that did not converge. The extracted slice is the next issue's work.
 
 ## Reference ladder
 
@@ -422,7 +422,7 @@ Each segment lies turned by 90 degrees, its 16 um width along the column and a h
 
 Each tap drops through a hole in the Metal2 shield to its joint, 1 um above the lower end of its upper head, and runs on a 0.3 um Metal3 line across the whole cell over a Metal2 band 0.5 um wider on each side. The bands meet the Metal2 spine at the left edge. Each capacitor lies over its own column just above its tap line, its top plate takes the tap through a stack to TopMetal1, and its bottom plate runs on Metal5 to the spine. A ptap strip under the columns makes the substrate node of every rppd.
 
-The rows are as far apart as one comparator is tall, flash5_slice and flash5_trimreg together, rounded up to 20 nm. That is 28.94 um at commit 89f7bed, and the ladder follows when either cell is redrawn. Two rows of segments must stay 1 um apart, which sets a least pitch of 17.4 um, and a pitch under it is refused. At 28.94 um the cell measures 14.93 x 470.37 um, 7,022.6 um2 as the area figure of `signoff run signoff/flash5.toml` at commit 89f7bed reports it. At the least pitch it measures 14.93 x 297.27 um, read from a layout drawn by hand at that pitch from the sources of commit 8212492. A configuration holding that cell alone passed DRC and LVS, and so did the cell drawn at 25 um and 40 um. These runs are not kept as tests.
+The rows are as far apart as one comparator is tall, flash5_slice and flash5_trimreg with the 0.24 um well gap between them, rounded up to 20 nm. That is 29.18 um today, and the ladder follows when either cell is redrawn. Two rows of segments must stay 1 um apart, which sets a least pitch of 17.4 um, and a pitch under it is refused. At 28.94 um the cell measures 14.93 x 470.37 um, 7,022.6 um2 as the area figure of `signoff run signoff/flash5.toml` at commit 89f7bed reports it. At the least pitch it measures 14.93 x 297.27 um, read from a layout drawn by hand at that pitch from the sources of commit 8212492. A configuration holding that cell alone passed DRC and LVS, and so did the cell drawn at 25 um and 40 um. These runs are not kept as tests.
 
 The section Block plan places the ladder between the two columns of comparators.
 
@@ -446,20 +446,20 @@ flash5_ladder is a cell of signoff/flash5.toml with parasitics = "c", because Ma
 
 ## Block plan
 
-flash5 must fit 80,000 um2, and the plan keeps a tenth of that spare, so it holds the block to 72,000 um2. The comparators stand in 16 rows on both sides of the ladder strip. Row k holds comparator k on the left and comparator 32 - k on the right, so that both take their taps straight off the ladder's row k. A comparator is one flash5_slice with its flash5_trimreg abutted below it. The register is narrower than the slice, and its free corner takes the comparator's clock leaf of two inverters.
+flash5 must fit 80,000 um2, and the plan keeps a tenth of that spare, so it holds the block to 72,000 um2. The comparators stand in 16 rows on both sides of the ladder strip. Row k holds comparator k on the left and comparator 32 - k on the right, so that both take their taps straight off the ladder's row k. A comparator is one flash5_slice with its flash5_trimreg below it, 0.24 um apart so that the register's NWell keeps its space to the slice's substrate ring (NW.f). The register is narrower than the slice, and its free corner takes the comparator's clock leaf of two inverters. The trim pins of the two cells do not line up yet: the slice takes T3, TB3, T4, TB4, T2, TB2, T1, TB1, T0 and TB0 from left to right, and the register gives TB0, T0 up to TB4, T4 at its flip-flop pitch. The comparator cell, drawn with the trim chain, reorders them on Metal3 over the register, which leaves Metal3 to Metal5 free.
 
 | Share | Size | Area |
 |---|---|---|
-| comparator, slice and trim register | 56.22 x 28.94 um | 1,627 um2 |
-| comparator array, 16 rows of two comparators and the ladder strip | 127.37 x 470.37 um | 59,911 um2 |
-| bias block, in the free right-hand place of row 16 | 56.22 x 28.94 um | inside the array |
+| comparator, slice and trim register | 56.22 x 29.18 um | 1,640 um2 |
+| comparator array, 16 rows of two comparators and the ladder strip | 127.37 x 473.97 um | 60,370 um2 |
+| bias block, in the free right-hand place of row 16 | 56.22 x 29.18 um | inside the array |
 | channel under the array, for the clock trunk, the trim chain's turns and the supply straps | 127.37 x 8 um | 1,019 um2 |
 | encoder, across the width of the array | 127.37 x 39.26 um | 5,000 um2 |
-| guard and supply ring round the block | 3 um on each side | 3,906 um2 |
-| block | 133.37 x 523.63 um | 69,836 um2 |
+| guard and supply ring round the block | 3 um on each side | 3,927 um2 |
+| block | 133.37 x 527.23 um | 70,316 um2 |
 
-The array is as tall as the ladder at the comparator pitch, 470.37 um, a little more than 16 comparators, because the ladder's row 0 holds VRN and VRP below comparator 1. Row 16 holds only comparator 16, whose taps both come from the ladder's midpoint, so the bias block takes the other place and feeds VBN, VBC and VBT to both columns over the shortest run. The Q outputs, the trim chain and the clock run over the comparators on Metal4 and Metal5 lanes, down to the encoder and the channel, and take no area of their own.
+The array is as tall as the ladder at the comparator pitch, 473.97 um, a little more than 16 comparators, because the ladder's row 0 holds VRN and VRP below comparator 1. Row 16 holds only comparator 16, whose taps both come from the ladder's midpoint, so the bias block takes the other place and feeds VBN, VBC and VBT to both columns over the shortest run. The Q outputs, the trim chain and the clock run over the comparators on Metal4 and Metal5 lanes, down to the encoder and the channel, and take no area of their own.
 
-The figures come from the cells of commit 89f7bed. tests/test_cell_ladder.py rebuilds the plan from the drawn slice, trim register and ladder in test_block_plan_fits_the_area_row_with_margin and test_comparator_fits_its_share, so a cell that grows past the plan fails `make check`. The project's rows slice_area and trimreg_area hold the two comparator cells at 1,280 um2 and 320 um2, which together leave the plan inside its limit. trimreg_area is met in `signoff run` and binding. slice_area is a stretch row, because flash5_slice is not yet a laid-out cell of signoff/flash5.toml and its area figure does not exist there. A scratch configuration of the slice alone gave 1,229.5 um2.
+The figures come from the cells as this commit draws them. tests/test_cell_ladder.py rebuilds the plan from the drawn slice, trim register and ladder in test_block_plan_fits_the_area_row_with_margin and test_comparator_fits_its_share, so a cell that grows past the plan fails `make check`. The project's rows slice_area and trimreg_area hold the two comparator cells at 1,280 um2 and 320 um2, which together leave the plan inside its limit. trimreg_area is met in `signoff run` and binding. slice_area is a stretch row, because flash5_slice is not yet a laid-out cell of signoff/flash5.toml and its area figure does not exist there. A scratch configuration of the slice alone gave 1,229.5 um2.
 
 The encoder, the bias block and the clock trunk are not drawn yet, so their shares are budgets. The encoder has its own 5,000 um2 in the architecture, and the bias block and the trunk must fit the places given here.
