@@ -475,9 +475,9 @@ C {lab_pin.sym} 1900 -530 0 1 {name=l150 lab=VDD}
 C {lab_pin.sym} 1900 -370 0 1 {name=l151 lab=VSS}
 T {latch decides on CLK rising, hold latch keeps Q and QB while it precharges} 1800 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -700 0 0 {name=M12
-l=2u
-w=0.3u
-ng=1
+l=0.5u
+w=1.0u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -487,9 +487,9 @@ C {lab_pin.sym} 2080 -700 0 0 {name=l153 lab=EA}
 C {lab_pin.sym} 2120 -670 0 1 {name=l154 lab=EAT}
 C {lab_pin.sym} 2120 -700 0 1 {name=l155 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -700 0 0 {name=M13
-l=2u
-w=0.3u
-ng=1
+l=0.5u
+w=1.0u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -499,9 +499,9 @@ C {lab_pin.sym} 2280 -700 0 0 {name=l157 lab=EB}
 C {lab_pin.sym} 2320 -670 0 1 {name=l158 lab=EBT}
 C {lab_pin.sym} 2320 -700 0 1 {name=l159 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -600 0 0 {name=M14
-l=2u
-w=0.3u
-ng=1
+l=0.5u
+w=1.0u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -511,9 +511,9 @@ C {lab_pin.sym} 2080 -600 0 0 {name=l161 lab=EAT}
 C {lab_pin.sym} 2120 -570 0 1 {name=l162 lab=VSS}
 C {lab_pin.sym} 2120 -600 0 1 {name=l163 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -600 0 0 {name=M15
-l=2u
-w=0.3u
-ng=1
+l=0.5u
+w=1.0u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

@@ -24,6 +24,7 @@ TAIL = {"w": 4.0, "l": 0.5, "ng": 2}
 CASCODE = {"w": 4.0, "l": 0.13, "ng": 2}
 SINK = {"w": 1.0, "l": 0.5, "ng": 1}
 TRICKLE = {"w": 0.3, "l": 2.0, "ng": 1}
+EMITTER_TRICKLE = {"w": 1.0, "l": 0.5, "ng": 2}
 PAIR = {"w": 4.0, "l": 0.26, "ng": 2}
 STAGE_TAIL = {"w": 4.0, "l": 0.5, "ng": 2}
 UNIT_LENGTH = 2.0
@@ -56,6 +57,7 @@ NARROW = 0.2
 # Row C: the switch and trickle channels, and the output tracks above them
 SWITCH_Y = 0.8
 TRICKLE_GAP = 0.1
+EMITTER_LINK = 0.2
 GATE_CONTACT = 0.36
 TRACK_OUTP = 0.79
 TRACK_OUTN = 1.3
@@ -102,6 +104,7 @@ GATE_METAL = (0.20, 0.46)
 GATE_ENCLOSURE = 0.07
 GATE_METAL_ENCLOSURE = 0.05
 CONT = 0.16
+GATE_METAL_HEIGHT = (GATE_METAL[0] + GATE_METAL[1]) / 2
 
 
 def _place(cell, child, x, y, mirror_x=False, mirror_y=False, rotation=0):
@@ -397,38 +400,58 @@ def draw(layout):
 
     # Row C: the trickle stacks packed from the left edge, each drain jogging on Metal4 to its riser
     trickle = nmos_hv(layout, **TRICKLE)
+    emitter = nmos_hv(layout, **EMITTER_TRICKLE)
     risers = {"EA": (column[0], emitter_y), "FP": (fp_x, fp_top[1]), "FN": (fn_x, fn_land), "EB": (column[2], emitter_y)}
     hv = []
 
-    def trickle_at(left, mirror, grounded=True):
+    def trickle_at(left, mirror):
         item = _placed_at(cell, trickle, left, switch_y, mirror_x=mirror)
         hv.append(item)
         bar = _gate_head(cell, item)
         drain = item.strap("D")[0]
         rect(cell, "Metal1", min(bar.left, drain.left), bar.bottom, max(bar.right, drain.right), bar.top)
         rect(cell, "Metal1", drain.left, drain.top, drain.right, bar.bottom)
-        if grounded:
-            for strap in item.strap("S"):
-                _down(cell, strap, -0.1)
+        for strap in item.strap("S"):
+            _down(cell, strap, -0.1)
         return item
 
-    def lift(item):
+    def lift(item, y=None):
         centre = item.strap("D")[0].center()
+        if y is not None:
+            centre = db.DPoint(centre.x, y)
         _pad(cell, centre.x, centre.y)
         stack(cell, "Metal1", "Metal4", centre.x, centre.y)
         return centre
 
-    def join(upper, lower):
-        source, drain = upper.strap("S")[0], lower.strap("D")[0]
-        rect(cell, "Metal1", min(source.left, drain.left), max(source.bottom, drain.bottom),
-             max(source.right, drain.right), min(source.top, drain.top))
+    def emitter_stack(left, side):
+        """Place an emitter trickle and its lower diode side by side, heads on one side, taps joined on Metal2."""
+        upper = _placed_at(cell, emitter, left, switch_y)
+        lower = _placed_at(cell, emitter, upper.box.right + TRICKLE_GAP, switch_y)
+        hv.extend((upper, lower))
+        for item in (upper, lower):
+            bar = _gate_head(cell, item, side)
+            drain = item.strap("D")[0]
+            if side == "top":
+                rect(cell, "Metal1", drain.left, drain.top, drain.right, bar.bottom)
+            else:
+                rect(cell, "Metal1", drain.left, bar.top, drain.right, drain.bottom)
 
-    # Start where the unturned M12 had its drain under the EA riser, and turn M12 and M14 over to meet on EAT
-    left = column[0] - trickle.port("D").box.center().x + trickle.cell.dbbox().left
-    upper = trickle_at(left, True, grounded=False)
-    lower = trickle_at(upper.box.right + TRICKLE_GAP, True)
-    join(upper, lower)
-    placed = {"EA": upper}
+        # Ground the lower sources away from the heads, on the low trim rail or on the ring
+        for strap in lower.strap("S"):
+            _down(cell, strap, RAIL_LOW[1] if side == "bottom" else -0.1)
+
+        # Tie both upper sources to the lower drain over the upper drain on Metal2
+        y = upper.strap("D")[0].center().y
+        points = [box.center().x for box in upper.strap("S") + lower.strap("D")]
+        for x in points:
+            _pad(cell, x, y)
+            via(cell, "Metal1", "Metal2", x, y)
+        wire(cell, "Metal2", [(min(points), y), (max(points), y)], EMITTER_LINK)
+        return upper, lower
+
+    # Start M12 and M14 at the column edge, their heads below, as the low trim rail passes over them
+    upper, lower = emitter_stack(COLUMN_X, "bottom")
+    placed = {}
     left = lower.box.right + TRICKLE_GAP
     for net, mirror in (("FP", True), ("FN", False)):
         placed[net] = trickle_at(left, mirror)
@@ -437,6 +460,11 @@ def draw(layout):
         centre = lift(item)
         x, top = risers[net]
         wire(cell, "Metal4", [(centre.x, centre.y), (x, centre.y), (x, top)], WIDTH)
+
+    # Lift EA from the M12 head, clear of the EAT link across its drain
+    centre = lift(upper, upper.bottom() - GATE_METAL_HEIGHT)
+    x, top = risers["EA"]
+    wire(cell, "Metal4", [(centre.x, centre.y), (x, centre.y), (x, top)], WIDTH)
     wire(cell, "Metal4", [fp_top, (fp_x, fp_top[1])], WIDTH)
 
     # Row C: the switch pairs, MP turned over so that it shares its source with MN, each under its unit
@@ -492,11 +520,9 @@ def draw(layout):
         sources[bit] = x
         start = max(item.box.right for _, item in members) + 0.1
 
-    # Place M13 and M15 last, turned over like M12 and M14, and bring EB over on a Metal4 jog above the switch row
-    upper = trickle_at(start, True, grounded=False)
-    lower = trickle_at(upper.box.right + TRICKLE_GAP, True)
-    join(upper, lower)
-    centre = lift(upper)
+    # Place M13 and M15 last with their heads on top, and bring EB over on a Metal4 jog above the switch row
+    upper, _ = emitter_stack(start, "top")
+    centre = lift(upper, upper.top() + GATE_METAL_HEIGHT)
     riser_x, riser_top = risers["EB"]
     wire(cell, "Metal4", [(centre.x, centre.y), (centre.x, EB_JOG), (riser_x, EB_JOG), (riser_x, riser_top)], WIDTH)
 
