@@ -150,7 +150,7 @@ One fresh reviewer read the requirements, the locked limits, the architecture, t
    * - 11
      - With the tails off in power-down and the inputs at VDDA, as a CTLE powered down beside flash5 leaves them, the emitter nodes EA and EB float up until the off tail stack's leakage matches the npn13G2 current, to 1.375 V at ff, 125 C, on the drains of the sg13_lv cascodes M3 and M4 whose gates are at 0 V. That is past the 1.35 V of lv_voltage, and a VDDA-first ramp does the same.
      - high
-     - Each emitter node has a trickle to VSS of two diode-connected sg13_hv_nmos in series, M12 and M14 on EA, M13 and M15 on EB, which hold EA at 1.303 V at ff, 125 C while drawing about 0.15 uA. sg13_hv_nmos cascodes were not taken, because they need more gate-source voltage than the tail's headroom gives at ss, -40 C.
+     - Each emitter node has a trickle to VSS of two diode-connected sg13_hv_nmos in series, M12 and M14 on EA, M13 and M15 on EB, each w = 1.0 um and l = 0.5 um. They hold EA at 1.237 V at ff, 125 C, and at 1.300 V with VDDA at 1.73 V against ss MOS devices at 125 C (finding 5.1). sg13_hv_nmos cascodes were not taken, because they need more gate-source voltage than the tail's headroom gives at ss, -40 C.
      - The bench slice_powerdown writes operating points with the inputs at VDDA, at the top of the input range and at VDDA with VDD off, and the project's stretch row slice_powerdown_lv holds the largest sg13_lv terminal voltage under 1.35 V at the nine points of every `signoff run`. The fault emitter_trickle_missing removes the trickles and tests/test_lv_voltage.py must then fail. The bias block's power-down bench follows with the bias block.
    * - 14
      - At a 1.40 V common mode and ss, 125 C the on-side load of about 5.59 kOhm carries about 68 uA, so the collector of an input device sits near 1.19 V, and a base at 1.60 V is 0.41 V forward of it, 0.43 to 0.47 V with the common-mode error and an end trim code. The CTLE cannot reach 1.60 V either at VDDA 1.57 V.

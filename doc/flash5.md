@@ -104,20 +104,39 @@ flash5_trimreg is a chain of five flash5_dff master-slave flip-flops on TCLK. Yo
 
 ### Trim word
 
-The trim word was chosen from the raw offset at 125 C. The figures come from the `signoff run signoff/flash5.toml` of this commit, 20 mismatch samples at each point.
+The trim word was chosen from the raw offset at 125 C. The figures come from `signoff run signoff/flash5.toml` at commit 51d72cd, 20 mismatch samples at each point.
 
 | Quantity | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| raw offset sigma, worst corner | 4.95 mV | 6.45 mV | 8.69 mV |
-| trim step at tt | 1.36 mV | 1.66 mV | 2.07 mV |
-| trim range, 16 steps either way | 22 mV | 27 mV | 33 mV |
-| residual sigma after trim, worst corner | 0.40 mV | 0.54 mV | 0.57 mV |
+| raw offset sigma, worst corner | 4.96 mV | 6.44 mV | 8.68 mV |
+| trim step at tt, median of the samples | 1.37 mV | 1.70 mV | 2.19 mV |
+| trim range, 16 steps either way | 22 mV | 27 mV | 35 mV |
+| residual sigma after trim, worst corner | 0.40 mV | 0.59 mV | 0.68 mV |
 
-At 125 C the range covers 3.8 sigma of the raw offset, and the residual stays below 1.0 mV at all nine points. The row offset_sigma is met on the schematic. The steps are trim_step_mv of the offset bench at tt with nominal models.
+At 125 C the range covers 4.0 sigma of the raw offset, and the residual stays below 1.0 mV at all nine points. The row offset_sigma is met on the schematic.
 
 The offset bench works at the outer threshold, k = 31. It sweeps the input across its bracket with the clock held low, bisects the sweep for the sign change of the latch input difference and interpolates between the two points it is left with, so the threshold is found to well under 0.1 mV. A bracket that does not hold the sign change stops the run with an error. It does this once at mid code for offset_raw_mv, searches the trim code most significant bit first at the ideal threshold, and sweeps again for offset_mv. A sweep is used rather than separate operating points because separate operating points failed to converge for some mismatch samples at -40 C and 125 C.
 
 The bench reads the latch input, so the latch's own offset is not in these figures. It has been measured on the latch alone, in Latch offset below, and not yet in the slice. You should read the residual with that in mind. The gain from the input to the latch input, which the offset bench prints as front_gain, is only 1.85 at tt, 27 C and 1.28 at 125 C at nominal models, so every millivolt of latch offset counts almost a millivolt at the input. A trim search by decisions would take it out, as long as the range still covers the sum.
+
+### After the redraw
+
+The redraw shortened the trim units, moved the common mode and added the emitter trickles, so each slice row was run again on the schematic at the nine points. The figures below come from `signoff run signoff/flash5.toml` at commit 51d72cd, on the slice schematic, 20 mismatch samples at each point for the offset rows. The trim step is the median over the samples of trim_step_mv, the move of the threshold to the next code after the search.
+
+| Corner | Temperature | offset_sigma | offset_raw_sigma | trim step | decision_time | islice_ua | vbc_max_v |
+|---|---|---|---|---|---|---|---|
+| tt | -40 C | 0.40 mV | 4.96 mV | 1.37 mV | 228.3 ps | 134.0 uA | 0.161 V |
+| tt | 27 C | 0.59 mV | 6.43 mV | 1.70 mV | 235.9 ps | 141.1 uA | 0.181 V |
+| tt | 125 C | 0.53 mV | 8.66 mV | 2.19 mV | 252.0 ps | 152.4 uA | 0.212 V |
+| ss | -40 C | 0.34 mV | 4.96 mV | 1.27 mV | 344.7 ps | 122.6 uA | 0.265 V |
+| ss | 27 C | 0.45 mV | 6.44 mV | 1.60 mV | 353.1 ps | 129.8 uA | 0.285 V |
+| ss | 125 C | 0.68 mV | 8.68 mV | 2.03 mV | 377.4 ps | 140.0 uA | 0.317 V |
+| ff | -40 C | 0.35 mV | 4.96 mV | 1.47 mV | 160.2 ps | 147.0 uA | 0.062 V |
+| ff | 27 C | 0.59 mV | 6.43 mV | 1.77 mV | 165.1 ps | 155.1 uA | 0.079 V |
+| ff | 125 C | 0.64 mV | 8.66 mV | 2.27 mV | 175.3 ps | 166.2 uA | 0.105 V |
+worst raw -40 4.961737727357817 tt step 1.36617558665 worst resid 0.3992275913303341
+
+offset_sigma holds its 2 mV with at least 1.3 mV to spare and decision_time its 400 ps with 22.6 ps to spare at ss, 125 C, so no saving of the redraw costs a row of the slice. The trim step grows by a factor of 1.60 from -40 C to 125 C at tt and the raw offset by 1.75, so the range of 16 steps either way covers 4.4 sigma of the raw offset at -40 C and 4.0 sigma at 125 C. vbc_max_v stays at most 0.317 V, and 0.322 V after the trim search, in the rows vbc_max and vbc_max_trimmed. slice_current is still missed at tt, 125 C and at the three ff points, by up to 22.2 uA at ff, 125 C.
 
 ### Untrimmed offset against the hand value
 
@@ -237,15 +256,20 @@ Against the 6 mA row this leaves 0.58 mA for the encoder and the clock tree, whi
 
 While PD is high the bias block pulls VBN, VBC and VBT to VSS, so the tails, the trim units and the follower sinks stop. The inputs may then sit anywhere up to VDDA, for instance when a CTLE beside flash5 is powered down too. An input device whose base is at VDDA still passes whatever current its emitter node can sink, and the emitter node EA or EB rises until the npn13G2's VBE matches that current. Held only by the leakage of the off tail stack, EA settles at 1.375 V at ff, 125 C with the inputs at VDDA (1.73 V), on the drain of the sg13_lv cascode M3 whose gate is at 0 V. That is past the 1.35 V that lv_voltage allows any sg13_lv terminal pair, in power-down too.
 
-Each emitter node therefore has a trickle to VSS, two diode-connected sg13_hv_nmos in series (M12 and M14 on EA, M13 and M15 on EB). The npn13G2 passes about 1 nA at 0.27 V of VBE at 125 C and a decade more for each 79 mV, so holding EA under 1.35 V with the base at 1.73 V needs about 0.1 uA. Two devices in series pass that much near 1.3 V and almost nothing at the 0.3 to 0.8 V where EA sits in normal operation.
+Each emitter node therefore has a trickle to VSS, two diode-connected sg13_hv_nmos in series (M12 and M14 on EA, M13 and M15 on EB), each w = 1.0 um in two fingers and l = 0.5 um. The npn13G2 passes about 1 nA at 0.27 V of VBE at 125 C and a decade more for each 79 mV, so holding EA under 1.35 V with the base at 1.73 V needs a sink of a few tenths of a microampere near 1.3 V. Two devices in series give about a microampere there, and almost nothing at the 0.3 to 0.8 V where EA sits in normal operation, where each device has less than half of that across it.
+
+The first three rows below come from edited copies of the slice_powerdown deck at ff, 125 C that the `signoff run` of commit 89f7bed left, and the last from a study deck on the slice netlist of commit 53fe142 at the same corner. Both ran outside the repository.
 
 | Trickle on each emitter node | EA at ff, 125 C, inputs at VDDA | VDDA current of the slice in power-down |
 |---|---|---|
 | none | 1.375 V | 6.80 uA |
 | one diode-connected device, w = 0.3 um, l = 2 um | 1.197 V | 13.26 uA |
-| two such devices in series, as drawn | 1.303 V | 7.09 uA |
+| two such devices in series | 1.303 V | 7.09 uA |
+| two devices of w = 1.0 um, l = 0.5 um in series, as drawn | 1.237 V | 8.92 uA |
 
-The single device of the first drawing held EA lower but drew 3.4 uA from each node in power-down and up to 1.4 uA in normal operation at ff, 125 C, 5 % of a tail. The series pair keeps 47 mV below the limit and adds 0.3 uA to the slice's power-down current. sg13_hv_nmos cascodes in place of M3 and M4 were not taken, because at ss, -40 C they need a gate-source voltage of about 0.87 V, which the tail's headroom of the section Input common mode cannot give, and VBC would have to change with them. The figures of the table come from edited copies of the slice_powerdown deck at ff, 125 C, run outside the repository.
+ff, 125 C is not the worst point. With VDDA at its maximum of 1.73 V against ss MOS devices and the bcs npn13G2 corner at 125 C, a crossing that the nine signed-off points do not hold, the review of the redraw (Design review findings, finding 5.1) found EA at 1.341 V with the w = 0.3 um, l = 2 um pair, and 1.351 V at three sigma of mismatch. With the devices as drawn the same study deck on the netlist of commit 53fe142 gives 1.300 V, and 20 mismatch samples give a mean of 1.299 V, a sigma of 3.7 mV and a largest of 1.306 V, with the slice drawing 5.0 uA from VDDA. The reviewer found the series pair to move the threshold under a common-mode error no more than no trickle at all, and the decision bench at ff, 125 C gives 175.3 ps and 166.2 uA, against 175.3 ps and 166.1 uA with the w = 0.3 um pair.
+
+sg13_hv_nmos cascodes in place of M3 and M4 were not taken, because at ss, -40 C they need a gate-source voltage of about 0.87 V, which the tail's headroom of the section Input common mode cannot give, and VBC would have to change with them.
 
 The bench benches/slice_powerdown.sp holds the slice with VBN, VBC and VBT at 0 V, the clock stopped and the trim word at mid code, and writes three operating points.
 
@@ -255,9 +279,9 @@ The bench benches/slice_powerdown.sp holds the slice with VBN, VBC and VBT at 0 
 | top of the input range | 1.555 V, full scale plus the common-mode error | on |
 | VDDA first | VDDA | 0 V, as while VDDA ramps before VDD |
 
-benches/lv_voltage.py reads every node voltage of the three points against the slice netlist and prints lv_vmax_v, the largest voltage across any terminal pair of any sg13_lv device, gate, drain, source and bulk. The project's stretch row slice_powerdown_lv holds it under 1.35 V at the nine points. The planted fault emitter_trickle_missing removes M12 to M15 from the schematic, and tests/test_lv_voltage.py must then fail.
+benches/lv_voltage.py reads every node voltage of the three points against the slice netlist and prints lv_vmax_v, the largest voltage across any terminal pair of any sg13_lv device, gate, drain, source and bulk. The project's stretch row slice_powerdown_lv holds it under 1.35 V at the nine points. In the `signoff run` of commit 51d72cd it reads 1.08 to 1.32 V, VDD across a latch device in every case, so the figure does not show how close EA comes at these points, and the study above gives that. The planted fault emitter_trickle_missing removes M12 to M15 from the schematic, and tests/test_lv_voltage.py must then fail.
 
-The slice's power-down current of about 7 uA at ff, 125 C comes mostly from the follower trickles M7 and M8, which keep the followers drawing from VDDA while VBN is off. 31 slices draw about 0.22 mA there, far over the 10 uA of the stretch row powerdown_leakage. That row has no bench yet, and the bias block's power-down bench will read it.
+The slice's power-down current of about 9 uA at ff, 125 C comes mostly from the follower trickles M7 and M8, which keep the followers drawing from VDDA while VBN is off. 31 slices draw about 0.28 mA there, far over the 10 uA of the stretch row powerdown_leakage. That row has no bench yet, and the bias block's power-down bench will read it.
 
 ### Latch
 
@@ -422,7 +446,7 @@ Each segment lies turned by 90 degrees, its 16 um width along the column and a h
 
 Each tap drops through a hole in the Metal2 shield to its joint, 1 um above the lower end of its upper head, and runs on a 0.3 um Metal3 line across the whole cell over a Metal2 band 0.5 um wider on each side. The bands meet the Metal2 spine at the left edge. Each capacitor lies over its own column just above its tap line, its top plate takes the tap through a stack to TopMetal1, and its bottom plate runs on Metal5 to the spine. A ptap strip under the columns makes the substrate node of every rppd.
 
-The rows are as far apart as one comparator is tall, flash5_slice and flash5_trimreg with the 0.24 um well gap between them, rounded up to 20 nm. That is 29.18 um today, and the ladder follows when either cell is redrawn. Two rows of segments must stay 1 um apart, which sets a least pitch of 17.4 um, and a pitch under it is refused. At 28.94 um the cell measures 14.93 x 470.37 um, 7,022.6 um2 as the area figure of `signoff run signoff/flash5.toml` at commit 89f7bed reports it. At the least pitch it measures 14.93 x 297.27 um, read from a layout drawn by hand at that pitch from the sources of commit 8212492. A configuration holding that cell alone passed DRC and LVS, and so did the cell drawn at 25 um and 40 um. These runs are not kept as tests.
+The rows are as far apart as one comparator is tall, flash5_slice and flash5_trimreg with the 0.24 um well gap between them, rounded up to 20 nm. That is 29.18 um today, and the ladder follows when either cell is redrawn. Two rows of segments must stay 1 um apart, which sets a least pitch of 17.4 um, and a pitch under it is refused. At 29.18 um the cell measures 14.93 x 473.97 um, 7,076.4 um2 as the area figure of `signoff run signoff/flash5.toml` at commit 51d72cd reports it. At the least pitch it measures 14.93 x 297.27 um, read from a layout drawn by hand at that pitch from the sources of commit 8212492. A configuration holding that cell alone passed DRC and LVS, and so did the cell drawn at 25 um and 40 um. These runs are not kept as tests.
 
 The section Block plan places the ladder between the two columns of comparators.
 
@@ -430,12 +454,12 @@ The decoupling capacitors are single cap_cmim devices drawn by the cmim primitiv
 
 ### Settling
 
-A tap capacitor halves the peak of a kick but keeps its charge longer, and a charge still on the tap at the next rising edge moves the next decision. The capacitor is therefore small, so that the loaded ladder settles within the clock period. The ladder bench kicks 1 fC into every tap at each rising edge of a 500 MHz clock and, in the tenth period, reads the largest peak on any tap and the largest residual just before the next edge. The figures come from `signoff run signoff/flash5.toml` on the extracted netlist at commit 89f7bed, with the rows 28.94 um apart.
+A tap capacitor halves the peak of a kick but keeps its charge longer, and a charge still on the tap at the next rising edge moves the next decision. The capacitor is therefore small, so that the loaded ladder settles within the clock period. The ladder bench kicks 1 fC into every tap at each rising edge of a 500 MHz clock and, in the tenth period, reads the largest peak on any tap and the largest residual just before the next edge. The figures come from `signoff run signoff/flash5.toml` on the extracted netlist at commit 51d72cd, with the rows 29.18 um apart.
 
 | Corner | kick_peak_mv | memory_pct, -40 C to 125 C |
 |---|---|---|
 | tt | 15.9 | 1.07 to 1.16 |
-| ss | 15.0 | 2.12 to 2.28 |
+| ss | 15.0 | 2.13 to 2.29 |
 | ff | 17.0 | 0.45 to 0.49 |
 
 memory_pct is the residual as a share of the peak, and the project's row ladder_memory holds it under 10 %. The peak of 15 to 17 mV for each femtocoulomb means that the slices may kick each tap by at most about 0.35 fC a decision to stay within the 6 mV kickback row. The slice's own kick charge has not been measured yet, so the dynamic bench decides whether this capacitor stands. The peak was compared once with the charge over the capacitor, 22.1 mV by hand for 1 fC on 46 fF. The schematic gives 19.2 mV at tt, 27 C in test_kick_peak_matches_charge_over_capacitance, and the extracted netlist less, because the wiring adds to the capacitor.
