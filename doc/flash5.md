@@ -81,7 +81,7 @@ The ladder, the slice and the CTLE ahead of flash5 share one input common mode, 
 
 The CTLE has resistor loads to VDDA, so its output can rise at most to VDDA, and at ss VDDA is 1.57 V. The hand figure is VDDA less the common mode. A resistor-loaded npn13G2 pair held at 1.33 V and 1.40 V at ss, 125 C reaches the same figures.
 
-The base-collector figure is taken for comparator 1, whose input device sees the top of full scale, 1.53 V, plus a common-mode error of 25 mV, with trim code 0 so that all units flow into the on-side load. At ss, 125 C that load, about 5.59 kOhm with its temperature coefficient, carries about 68 uA: 28.0 uA from each tail, 11.1 uA from the trim units and 0.8 uA of trickle. OUTN then sits at 1.57 V less 0.380 V, 1.189 V, and the base at 1.555 V is 0.366 V forward of it. The simulation gives 0.366 V.
+The base-collector figure is taken for comparator 1, whose input device sees the top of full scale, 1.53 V, plus a common-mode error of 25 mV, with trim code 0 so that all units flow into the on-side load. At ss, 125 C that load, about 5.59 kOhm with its temperature coefficient, carries about 68 uA, which is 28.0 uA from each tail, 11.1 uA from the trim units and 0.8 uA from the single emitter trickle of that study. OUTN then sits at 1.57 V less 0.380 V, 1.189 V, and the base at 1.555 V is 0.366 V forward of it. The simulation gives 0.366 V.
 
 The tail keeps the lower pair's emitter above its cascode stack. For comparator 1 at its threshold the bases of pair A sit at tap 1, 0.19 V below the common mode, and 25 mV lower with the common-mode error. The hand figure takes them 0.2 V and 25 mV below the common mode, 1.105 V at 1.33 V, and VBE as 0.80 V at the 24 uA that each tail carries at ss, -40 C with the bench's bias stand-in. The tail M1 then sits at 0.149 V and the cascode M3 needs 0.131 V of saturation voltage, so the emitter must stay above about 0.28 V. It does so with 40 mV to spare at 1.33 V, and at 1.30 V the emitter would fall to 0.290 V. M1 carries 23.73 uA against 23.85 uA at 1.40 V, 0.5 % less, so the lower common mode costs the tail nothing that the decision bench can see.
 
@@ -134,7 +134,6 @@ The redraw shortened the trim units, moved the common mode and added the emitter
 | ff | -40 C | 0.35 mV | 4.96 mV | 1.47 mV | 160.2 ps | 147.0 uA | 0.062 V |
 | ff | 27 C | 0.59 mV | 6.43 mV | 1.77 mV | 165.1 ps | 155.1 uA | 0.079 V |
 | ff | 125 C | 0.64 mV | 8.66 mV | 2.27 mV | 175.3 ps | 166.2 uA | 0.105 V |
-worst raw -40 4.961737727357817 tt step 1.36617558665 worst resid 0.3992275913303341
 
 offset_sigma holds its 2 mV with at least 1.3 mV to spare and decision_time its 400 ps with 22.6 ps to spare at ss, 125 C, so no saving of the redraw costs a row of the slice. The trim step grows by a factor of 1.60 from -40 C to 125 C at tt and the raw offset by 1.75, so the range of 16 steps either way covers 4.4 sigma of the raw offset at -40 C and 4.0 sigma at 125 C. vbc_max_v stays at most 0.317 V, and 0.322 V after the trim search, in the rows vbc_max and vbc_max_trimmed. slice_current is still missed at tt, 125 C and at the three ff points, by up to 22.2 uA at ff, 125 C.
 
@@ -470,7 +469,7 @@ flash5_ladder is a cell of signoff/flash5.toml with parasitics = "c", because Ma
 
 ## Block plan
 
-flash5 must fit 80,000 um2, and the plan keeps a tenth of that spare, so it holds the block to 72,000 um2. The comparators stand in 16 rows on both sides of the ladder strip. Row k holds comparator k on the left and comparator 32 - k on the right, so that both take their taps straight off the ladder's row k. A comparator is one flash5_slice with its flash5_trimreg below it, 0.24 um apart so that the register's NWell keeps its space to the slice's substrate ring (NW.f). The register is narrower than the slice, and its free corner takes the comparator's clock leaf of two inverters. The trim pins of the two cells do not line up yet: the slice takes T3, TB3, T4, TB4, T2, TB2, T1, TB1, T0 and TB0 from left to right, and the register gives TB0, T0 up to TB4, T4 at its flip-flop pitch. The comparator cell, drawn with the trim chain, reorders them on Metal3 over the register, which leaves Metal3 to Metal5 free.
+flash5 must fit 80,000 um2, and the plan keeps a tenth of that spare, so it holds the block to 72,000 um2. The comparators stand in 16 rows on both sides of the ladder strip. Row k holds comparator k on the left and comparator 32 - k on the right, so that both take their taps straight off the ladder's row k. A comparator is one flash5_slice with its flash5_trimreg below it, 0.24 um apart so that the register's NWell keeps its space to the slice's substrate ring (NW.f). The register is narrower than the slice, and its free corner takes the comparator's clock leaf of two inverters. The trim pins of the two cells do not line up yet. The slice takes T3, TB3, T4, TB4, T2, TB2, T1, TB1, T0 and TB0 from left to right, and the register gives TB0, T0 up to TB4, T4 at its flip-flop pitch. The comparator cell, drawn with the trim chain, reorders them on Metal3 over the register, which leaves Metal3 to Metal5 free.
 
 | Share | Size | Area |
 |---|---|---|
