@@ -250,5 +250,5 @@ One fresh reviewer read the redrawn slice, trim register and ladder, the input c
    * - 5.7
      - With the trim units at l = 2 um the mid-code step (15 to 16) spreads by 0.37 units in 300 Monte Carlo samples of the trim units at tt, 27 C, against 0.145 units at l = 6 um. MU4's drain sits at 0.146 V at ss, -40 C, which leaves it about 5 % short, so the mid step is 0.71 to 0.78 of a normal step. The worst of 31 slices may then keep about 1.6 mV of residual at tt, 125 C.
      - low
-     - Not acted on yet. MP4 and MN4 are to be widened to 16 times the width of the least significant switch, and a Monte Carlo test of the trim steps' monotonicity added. The reviewer's tracking figures agree with the datasheet's, a step 1.57 times larger at 125 C than at -40 C.
+     - Not acted on yet. MP4 and MN4 are to be widened to 16 times the width of the least significant switch, and a Monte Carlo test of the trim steps' monotonicity added. The wider switches put about five times the switch drain area on OUTP and OUTN, so the change waits for a decision bench run with them, against the 22.6 ps that decision_time has to spare at ss, 125 C. The reviewer's tracking figures agree with the datasheet's, a step 1.57 times larger at 125 C than at -40 C.
      - offset_sigma at 125 C in every `signoff run`, 20 samples a point. The monotonicity test is not written yet.
