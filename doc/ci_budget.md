@@ -27,4 +27,4 @@ The offset and slice_powerdown figures are the user CPU time of `ngspice -b run.
 
 The cmim_array figure comes from the extracted netlist instead, because the wiring that extraction adds is part of what that bench measures. It is the CPU time of `ngspice -b run.sp` in the tt folder that `signoff sim signoff/prims.toml cmim_array --corner tt` left at commit 89ad421, 0.15 to 0.22 s over three runs. At the same commit, DRC, LVS and extraction of cmimarray took 12 CPU seconds in `signoff run` on a configuration holding that cell alone, and tests/test_prim_cmim.py and tests/test_prim_cmim_array.py took 4.4 CPU seconds together.
 
-`.ci/run` prints the wall time of `make check` and of each configuration. A clean clone of commit c4fa372, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, took 1,589 s of wall time on 2 cores, with pytest at 359 s and `signoff run signoff/flash5.toml` at 873 s. It failed only because signoff/pending still held the schematic row of decision_time, which the run met, and the next commit dropped that row. A clean clone of commit bca1974, run as `taskset -c 0,1 bash .ci/run` with a new empty HOME, took 649 s of wall time on 2 cores. Of that, `signoff run signoff/prims.toml` took 19 s and `signoff run signoff/flash5.toml` 384 s, and pytest 228 s. A configuration holding flash5_ladder alone, run with `--only drc,lvs,pex` at commit 8212492 on 8 cores, took 5 s of DRC and under a second each of LVS and extraction. The shields check takes under half a second on each ladder, and the shield_missing fault took 1 s in the flash5 run.
+`.ci/run` prints the wall time of `make check` and of each configuration. A clean clone of commit c4fa372, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, took 1,589 s of wall time on 2 cores, with pytest at 359 s and `signoff run signoff/flash5.toml` at 873 s. It failed only because signoff/pending still held the schematic row of decision_time, which the run met, and the next commit dropped that row. A clean clone of commit bca1974, run as `taskset -c 0,1 bash .ci/run` with a new empty HOME, took 649 s of wall time on 2 cores. Of that, `signoff run signoff/prims.toml` took 19 s and `signoff run signoff/flash5.toml` 384 s, and pytest 228 s. A clean clone of commit 43c6cee, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, passed in 1,209 s of wall time on 2 cores, with pytest at 337 s, `signoff run signoff/prims.toml` at 23 s and `signoff run signoff/flash5.toml` at 826 s, so the slice redraw leaves CI within its hour with 40 minutes to spare. A configuration holding flash5_ladder alone, run with `--only drc,lvs,pex` at commit 8212492 on 8 cores, took 5 s of DRC and under a second each of LVS and extraction. The shields check takes under half a second on each ladder, and the shield_missing fault took 1 s in the flash5 run.
