@@ -93,3 +93,59 @@ def test_common_mode_and_currents_match_hand_values(tmp_path, slice_netlist):
           f"and VDD {figures['islice_vdd_ua']:.1f} uA")
     assert figures["islice_ua"] == pytest.approx(figures["islice_vdda_ua"] + figures["islice_vdd_ua"], abs=0.01)
     assert figures["tdec_ps"] < PERIOD_PS
+
+
+# Base and collector of each npn13G2 as the decision bench reads them, in the bench's order
+JUNCTIONS = {"q1": ("vinp", "x1.outn"), "q4": ("vtn", "x1.outn"), "q3": ("vinn", "x1.outp"),
+             "q2": ("vtp", "x1.outp"), "q5": ("x1.outp", "vdda_slice"), "q6": ("x1.outn", "vdda_slice")}
+
+
+def each_junction(tap_shift_mv=0):
+    # Move both taps alike, which leaves the threshold but shifts each pair's current between input and tap
+    shift = tap_shift_mv * 1e-3
+
+    def edit(lines):
+        taps = {"Vtp ": f"Vtp vtp 0 {1.5175 + shift}", "Vtn ": f"Vtn vtn 0 {1.1425 + shift}"}
+        lines = [taps.get(line[:4], line) for line in lines]
+        extra = [f"let forward_{name} = vecmax(v({base}) - v({collector}))" for name, (base, collector) in JUNCTIONS.items()]
+        extra.append("print " + " ".join(f"forward_{name}" for name in JUNCTIONS))
+        index = max(i for i, line in enumerate(lines) if line.strip() == ".endc")
+        return lines[:index] + extra + lines[index:]
+    return edit
+
+
+@pytest.mark.parametrize("tap_shift_mv, device", [(-120, "q3"), (0, "q2")])
+def test_largest_forward_bias_is_taken_in_both_orders(tmp_path, slice_netlist, tap_shift_mv, device):
+    print(f"decision: taps moved by {tap_shift_mv} mV, {device} carries the largest forward bias")
+    names = ("vbc_max_v",) + tuple(f"forward_{name}" for name in JUNCTIONS)
+    figures = figures_of(decide(tmp_path, slice_netlist, f"forward_{device}", each_junction(tap_shift_mv)), names)
+    readings = {name: figures[f"forward_{name}"] for name in JUNCTIONS}
+    print("decision: " + ", ".join(f"{name} {value:.3f} V" for name, value in readings.items()))
+    assert max(readings, key=readings.get) == device
+    assert figures["vbc_max_v"] == pytest.approx(readings[device], abs=1e-6)
+
+
+def test_forward_bias_matches_operating_points(tmp_path, slice_netlist):
+    # Hold the input at each end of the step and take the largest base over collector of the six devices
+    print("decision: vbc_max_v against operating points at -400 mV and +400 mV at tt, 27 C")
+
+    # Slow the input steps to 1 ns, since a 10 ps step couples a spike of about 23 mV onto OUTP
+    def slow(lines):
+        return [line.replace(" 4.49n -0.4 ", " 3.5n -0.4 ").replace(" 8.49n 0.4 ", " 7.5n 0.4 ")
+                if line.startswith("alter vdiff pwl") else line for line in lines]
+    figures = figures_of(decide(tmp_path, slice_netlist, "forward", slow), FIGURES + ("vbc_max_v",))
+
+    def edit(lines):
+        index = next(i for i, line in enumerate(lines) if line.strip() == ".control")
+        end = max(i for i, line in enumerate(lines) if line.strip() == ".endc")
+        control = [".control", "let forward_op = -1"]
+        for level in ("-0.4", "0.4"):
+            control += [f"alter vdiff dc = {level}", "op"]
+            for base, collector in JUNCTIONS.values():
+                control += [f"if v({base}) - v({collector}) > forward_op",
+                            f"  let forward_op = v({base}) - v({collector})", "end"]
+        control.append("print forward_op")
+        return lines[:index] + control + lines[end:]
+    point = figures_of(decide(tmp_path, slice_netlist, "forward_op", edit), ("forward_op",))
+    print(f"decision: vbc_max_v {figures['vbc_max_v']:.4f} V, operating points {point['forward_op']:.4f} V")
+    assert figures["vbc_max_v"] == pytest.approx(point["forward_op"], abs=0.01)

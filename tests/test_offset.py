@@ -96,3 +96,24 @@ def test_raw_offset_sigma_matches_the_input_devices(tmp_path, slice_netlist, tem
     print(f"offset: sigma {measured:.2f} mV over {SAMPLES} samples, hand {hand:.2f} mV")
     assert len(set(readings)) == SAMPLES, "the samples did not draw their own mismatch"
     assert measured == pytest.approx(hand, rel=0.2)
+
+
+def test_forward_bias_after_the_trim_matches_an_operating_point(tmp_path, slice_netlist):
+    # Read Q3 at -400 mV, where VINN is at the top of the range over OUTP, in one operating point at the trimmed code
+    print("offset: vbc_max_v after the trim search against Q3 at -400 mV at tt, 27 C")
+    figures = figures_of(bench(tmp_path, "nominal", "offset.sp", netlists=[slice_netlist]), FIGURES + ("vbc_max_v",))
+    code = int(round(figures["trim_code"]))
+
+    def edit(lines):
+        index = next(i for i, line in enumerate(lines) if line.strip() == ".control")
+        end = max(i for i, line in enumerate(lines) if line.strip() == ".endc")
+        bits = [(code >> bit) & 1 for bit in range(5)]
+        control = [".control"]
+        # Drive the trim word at the 1.2 V of VDD at tt
+        for bit, level in enumerate(bits):
+            control += [f"alter vt{bit} dc = {level * 1.2}", f"alter vtb{bit} dc = {(1 - level) * 1.2}"]
+        control += ["alter vdiff dc = -0.4", "op", "let forward_op = v(vinn) - v(x1.outp)", "print forward_op"]
+        return lines[:index] + control + lines[end:]
+    point = figures_of(bench(tmp_path, "forward_op", "offset.sp", netlists=[slice_netlist], edit=edit), ("forward_op",))
+    print(f"offset: code {code}, vbc_max_v {figures['vbc_max_v']:.4f} V, operating point {point['forward_op']:.4f} V")
+    assert figures["vbc_max_v"] == pytest.approx(point["forward_op"], abs=0.002)

@@ -87,7 +87,7 @@ The tail keeps the lower pair's emitter above its cascode stack. For comparator 
 
 A lower common mode raises the collector-emitter voltage of the input devices. At ff, -40 C with the input at the bottom of full scale and code 0 the largest VCE is 1.254 V at 1.33 V against 1.183 V at 1.40 V, still well under the 1.5 V of vce_static.
 
-These points were run in study decks outside the repository, one ngspice operating point each on the slice schematic at commit 3c250ab and on the resistor-loaded pair, and they are not kept as tests. The offset and decision benches now run at 1.33 V, with the taps of comparator 1 at 1.5175 V and 1.1425 V, and both print vbc_max_v, the largest base-collector forward voltage of any npn13G2 in the slice. The offset bench prints it after the trim search as well. The project's stretch rows vbc_max and vbc_max_trimmed hold it under 0.4 V, and After the redraw below gives the figures. The bench's figure stays below the hand figure of the table, because the bench holds the common mode at 1.33 V with no error.
+These points were run in study decks outside the repository, one ngspice operating point each on the slice schematic at commit 3c250ab and on the resistor-loaded pair, and they are not kept as tests. The offset and decision benches now run at 1.33 V, with the taps of comparator 1 at 1.5175 V and 1.1425 V, and both print vbc_max_v, the largest base-collector forward voltage of any npn13G2 in the slice. The offset bench prints it after the trim search as well. The project's stretch rows vbc_max and vbc_max_trimmed hold it under 0.4 V, and After the redraw below gives the figures. The bench's figure stays below the hand figure of the table, because the bench holds the common mode at 1.33 V with no error. In the decision bench the figure includes a spike of about 23 mV that the 10 ps input step couples onto OUTP, so it reads 0.181 V at tt, 27 C where operating points at the two ends of the step give 0.170 V. tests/test_decision.py checks that the reading takes the largest of the six devices in either order and agrees with those operating points once the steps are slowed to 1 ns, and tests/test_offset.py that the offset bench's reading after the trim search matches an operating point within 2 mV.
 
 The CTLE's own pending row still names the 1.40 V of the first plan. Its tran bench will read its swing against the 1.33 V chosen here.
 
