@@ -15,7 +15,7 @@ CI ends within 60 minutes on 2 cores. This table holds the CPU seconds of each b
 | latch_offset | flash5_latch | | 3.4 s | 3.4 s | 2 x 20 samples | 6.3 |
 | slice_powerdown | flash5_slice | 0.26 s | 0.29 s | 0.65 s | 9 | under 0.1 |
 
-The latch and decision figures are the mean user CPU time of three and two reruns of `ngspice -b run.sp`, with the .spiceinit that signoff writes and one thread, in the tt folders that `signoff sim signoff/flash5.toml latch --schematic --corner tt` and the same command for decision left at commit 9cd30b2. The decision bench then had the clock leaf and the redrawn latch. The latch deck runs two transients of 33 ns, the pattern at 10 mV and at 1 mV. On the extracted netlist of commit 96cb2ff one run at tt, 27 C takes 8.8 CPU seconds, the user time of `ngspice -b run.sp` over three reruns in the folder that `signoff run` left, so its nine points take 1.3 CPU minutes, and the CPU minutes of the table are priced from that figure. tests/test_latch.py runs it eight times and a single-decision deck once, 19 CPU seconds in all, and tests/test_decision.py takes 25 CPU seconds at commit 6d507b7 with its forward-bias cases added.
+The latch and decision figures are the mean user CPU time of three and two reruns of `ngspice -b run.sp`, with the .spiceinit that signoff writes and one thread, in the tt folders that `signoff sim signoff/flash5.toml latch --schematic --corner tt` and the same command for decision left at commit 9cd30b2. The decision bench then had the clock leaf and the redrawn latch. The latch deck runs two transients of 33 ns, the pattern at 10 mV and at 1 mV. On the extracted netlist of commit 96cb2ff one run at tt, 27 C takes 8.8 CPU seconds, the user time of `ngspice -b run.sp` over three reruns in the folder that `signoff run` left, so its nine points take 1.3 CPU minutes, and the CPU minutes of the table are priced from that figure. tests/test_latch.py runs it eight times and a single-decision deck once, 19 CPU seconds in all, and tests/test_decision.py takes 25 CPU seconds with the forward-bias cases of commit 0092ed7.
 
 The ladder figure is the user CPU time of `ngspice -b run.sp` in a 27 C folder that `signoff sim signoff/flash5.toml ladder` left at commit 8212492, on the extracted netlist. Its test, test_kick_peak_matches_charge_over_capacitance, runs the bench once on the schematic in about a second.
 
