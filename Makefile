@@ -13,7 +13,7 @@ CONFIGS := prims flash5
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup layouts netlists build xor rings shields test tests signoff signoffs pending flash5 check clean study study-nine study-crossings study-halved study-shares
+.PHONY: all setup layouts netlists build xor rings shields test tests signoff signoffs pending flash5 check clean study study-nine study-crossings study-halved study-shares study-path study-drift
 
 all: build
 
@@ -42,6 +42,7 @@ netlists: setup
 	$(XSCHEM) -o build/netlist -N flash5_trimreg.spice xschem/flash5_trimreg.sch
 	$(XSCHEM) -o build/netlist -N flash5_dff.spice xschem/flash5_dff.sch
 	$(XSCHEM) -o build/netlist -N flash5_latch.spice xschem/flash5_latch.sch
+	$(XSCHEM) -o build/netlist -N flash5_decision.spice xschem/flash5_decision.sch
 	$(XSCHEM) -o build/netlist -N flash5_ladder.spice xschem/flash5_ladder.sch
 
 build: layouts netlists
@@ -109,7 +110,7 @@ clean:
 STUDY := build/study
 CORNERS := tt ss ff
 
-study: study-nine study-crossings study-halved study-shares
+study: study-nine study-crossings study-halved study-shares study-path study-drift
 
 study-nine: netlists
 	@echo "study: decision and offset at the nine points"
@@ -147,3 +148,26 @@ study-shares: netlists
 	for temp in 27 125; do \
 	  $(PY) benches/shares.py --temp $$temp --report $(STUDY)/shares_$$temp.json; \
 	done | tee $(STUDY)/shares.txt
+
+# Decision-path candidates of benches/study on the decision bench: each at ss, -40 C and ss, 125 C on its
+# schematic and its lumped wiring, the current at ff, 125 C, and the decision path's offset over 20 samples
+CANDIDATES := drawn a b c d
+CANDIDATE_RUNS := build/study/path
+study-path:
+	@echo "study: decision-path candidates on the decision bench"
+	mkdir -p $(CANDIDATE_RUNS)
+	for name in $(CANDIDATES); do \
+	  signoff sim signoff/decision_path.toml decision -D candidate=$$name --corner ss --at temp=-40,125 --samples 0 --out $(CANDIDATE_RUNS)/$$name/ss; \
+	  signoff sim signoff/decision_path.toml decision -D candidate=$$name --corner ff --at temp=125 --samples 0 --out $(CANDIDATE_RUNS)/$$name/ff; \
+	  if [ -f benches/study/slice_$${name}_wired.spice ]; then \
+	    signoff sim signoff/decision_path.toml decision -D candidate=$${name}_wired --corner ss --at temp=-40,125 --samples 0 --out $(CANDIDATE_RUNS)/$$name/wired; \
+	  fi; \
+	  if [ -f benches/study/slice_$${name}_path.spice ]; then \
+	    signoff sim signoff/decision_path.toml decision -D candidate=$${name}_path --corner tt --at temp=27,125 --at trim_search=0 --samples 20 --out $(CANDIDATE_RUNS)/$$name/offset; \
+	  fi; \
+	done | tee $(CANDIDATE_RUNS)/candidates.txt
+
+# Search the trim code at 27 C and hold it at -40 C and 125 C on the same 20 samples
+study-drift: netlists
+	@echo "study: trim code drift over temperature"
+	$(PY) benches/code_drift.py --samples 20 --jobs 4 --folder build/study/code_drift --report build/study/code_drift.json | tee build/study/code_drift.txt

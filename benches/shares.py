@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import statistics
 import sys
 import tempfile
 from pathlib import Path
@@ -11,18 +10,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from annulus.spice import RunFailed, bench, figures_of  # noqa: E402
+from annulus.stats import sigma  # noqa: E402
 
 CLASSES = ("hbt", "res", "mos")
-
-
-def sigma(readings):
-    """Sample standard deviation, refusing fewer than two readings or a non-number."""
-    if len(readings) < 2:
-        raise ValueError(f"sigma needs two readings or more, got {len(readings)}")
-    for value in readings:
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"reading {value!r} is not a finite number")
-    return statistics.stdev(readings)
 
 
 def root_sum_square(parts):

@@ -7,7 +7,7 @@ E {}
 T {flash5_slice: preamp core, cascoded tails, offset trim, followers, second stage and latch} -600 -1000 0 0 0.4 0.4 {}
 T {preamp core} 0 -900 0 0 0.3 0.3 {}
 T {trim: binary fractions of the tail current steered into the loads, code 16 balanced} 0 -380 0 0 0.3 0.3 {}
-T {followers and second stage with loads to VDD} 1300 -900 0 0 0.3 0.3 {}
+T {three followers a side and a wide second stage with loads to VDD} 1300 -900 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -900 0 0 {name=p1 lab=VINP}
 C {ipin.sym} -600 -860 0 0 {name=p2 lab=VINN}
 C {ipin.sym} -600 -820 0 0 {name=p3 lab=VTP}
@@ -361,8 +361,8 @@ C {lab_pin.sym} 1520 -770 0 1 {name=l111 lab=FN}
 C {lab_pin.sym} 1520 -800 0 1 {name=l112 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -700 0 0 {name=M5
 l=0.5u
-w=1.0u
-ng=1
+w=3u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -373,8 +373,8 @@ C {lab_pin.sym} 1320 -670 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 1320 -700 0 1 {name=l116 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -700 0 0 {name=M6
 l=0.5u
-w=1.0u
-ng=1
+w=3u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -393,7 +393,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1720 -730 0 1 {name=l121 lab=FP}
 C {lab_pin.sym} 1680 -700 0 0 {name=l122 lab=FP}
-C {lab_pin.sym} 1720 -670 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 1720 -670 0 1 {name=l123 lab=FPT}
 C {lab_pin.sym} 1720 -700 0 1 {name=l124 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -700 0 0 {name=M8
 l=2u
@@ -405,11 +405,11 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1920 -730 0 1 {name=l125 lab=FN}
 C {lab_pin.sym} 1880 -700 0 0 {name=l126 lab=FN}
-C {lab_pin.sym} 1920 -670 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 1920 -670 0 1 {name=l127 lab=FNT}
 C {lab_pin.sym} 1920 -700 0 1 {name=l128 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1400 -550 0 0 {name=R3
 w=0.5e-6
-l=6.5e-6
+l=6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -420,7 +420,7 @@ C {lab_pin.sym} 1400 -580 0 1 {name=l129 lab=VDD}
 C {lab_pin.sym} 1400 -520 0 1 {name=l130 lab=LP}
 C {sg13g2_pr/rppd.sym} 1600 -550 0 0 {name=R4
 w=0.5e-6
-l=6.5e-6
+l=6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -430,9 +430,9 @@ m=1
 C {lab_pin.sym} 1600 -580 0 1 {name=l131 lab=VDD}
 C {lab_pin.sym} 1600 -520 0 1 {name=l132 lab=LN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -450 0 0 {name=M9
-l=0.26u
-w=4u
-ng=2
+l=0.2u
+w=15u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -442,9 +442,9 @@ C {lab_pin.sym} 1280 -450 0 0 {name=l134 lab=FP}
 C {lab_pin.sym} 1320 -420 0 1 {name=l135 lab=ST}
 C {lab_pin.sym} 1320 -450 0 1 {name=l136 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -450 0 0 {name=M10
-l=0.26u
-w=4u
-ng=2
+l=0.2u
+w=15u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -455,8 +455,8 @@ C {lab_pin.sym} 1520 -420 0 1 {name=l139 lab=ST}
 C {lab_pin.sym} 1520 -450 0 1 {name=l140 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -370 0 0 {name=M11
 l=0.5u
-w=4u
-ng=2
+w=10.42u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -465,7 +465,7 @@ C {lab_pin.sym} 1420 -400 0 1 {name=l141 lab=ST}
 C {lab_pin.sym} 1380 -370 0 0 {name=l142 lab=VBN}
 C {lab_pin.sym} 1420 -340 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 1420 -370 0 1 {name=l144 lab=VSS}
-C {flash5_latch.sym} 1900 -450 0 0 {name=X1}
+C {flash5_decision.sym} 1900 -450 0 0 {name=X1}
 C {lab_pin.sym} 1810 -490 0 0 {name=l145 lab=LP}
 C {lab_pin.sym} 1810 -470 0 0 {name=l146 lab=LN}
 C {lab_pin.sym} 1810 -410 0 0 {name=l147 lab=CLK}
@@ -473,7 +473,7 @@ C {lab_pin.sym} 1990 -470 0 1 {name=l148 lab=Q}
 C {lab_pin.sym} 1990 -430 0 1 {name=l149 lab=QB}
 C {lab_pin.sym} 1900 -530 0 1 {name=l150 lab=VDD}
 C {lab_pin.sym} 1900 -370 0 1 {name=l151 lab=VSS}
-T {latch decides on CLK rising, hold latch keeps Q and QB while it precharges} 1800 -560 0 0 0.3 0.3 {}
+T {decision latch on CLK rising, hold latch driving the output lanes} 1800 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -700 0 0 {name=M12
 l=0.5u
 w=1.0u
@@ -523,3 +523,64 @@ C {lab_pin.sym} 2280 -600 0 0 {name=l165 lab=EBT}
 C {lab_pin.sym} 2320 -570 0 1 {name=l166 lab=VSS}
 C {lab_pin.sym} 2320 -600 0 1 {name=l167 lab=VSS}
 T {emitter trickles, two diodes in series each, hold EA and EB down in power-down} 2000 -800 0 0 0.3 0.3 {}
+T {followers in parallel, and the second device of each follower trickle} 2500 -1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 2500 -900 0 0 {name=Q11
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 2520 -930 0 1 {name=l168 lab=VDDA}
+C {lab_pin.sym} 2480 -900 0 0 {name=l169 lab=OUTP}
+C {lab_pin.sym} 2520 -870 0 1 {name=l170 lab=FP}
+C {lab_pin.sym} 2520 -900 0 1 {name=l171 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2700 -900 0 0 {name=Q12
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 2720 -930 0 1 {name=l172 lab=VDDA}
+C {lab_pin.sym} 2680 -900 0 0 {name=l173 lab=OUTN}
+C {lab_pin.sym} 2720 -870 0 1 {name=l174 lab=FN}
+C {lab_pin.sym} 2720 -900 0 1 {name=l175 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2900 -900 0 0 {name=Q16
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 2920 -930 0 1 {name=l176 lab=VDDA}
+C {lab_pin.sym} 2880 -900 0 0 {name=l177 lab=OUTP}
+C {lab_pin.sym} 2920 -870 0 1 {name=l178 lab=FP}
+C {lab_pin.sym} 2920 -900 0 1 {name=l179 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 3100 -900 0 0 {name=Q17
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 3120 -930 0 1 {name=l180 lab=VDDA}
+C {lab_pin.sym} 3080 -900 0 0 {name=l181 lab=OUTN}
+C {lab_pin.sym} 3120 -870 0 1 {name=l182 lab=FN}
+C {lab_pin.sym} 3120 -900 0 1 {name=l183 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -700 0 0 {name=M29
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 -730 0 1 {name=l184 lab=FPT}
+C {lab_pin.sym} 2480 -700 0 0 {name=l185 lab=FPT}
+C {lab_pin.sym} 2520 -670 0 1 {name=l186 lab=VSS}
+C {lab_pin.sym} 2520 -700 0 1 {name=l187 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -700 0 0 {name=M30
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -730 0 1 {name=l188 lab=FNT}
+C {lab_pin.sym} 2680 -700 0 0 {name=l189 lab=FNT}
+C {lab_pin.sym} 2720 -670 0 1 {name=l190 lab=VSS}
+C {lab_pin.sym} 2720 -700 0 1 {name=l191 lab=VSS}
