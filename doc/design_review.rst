@@ -252,3 +252,48 @@ One fresh reviewer read the redrawn slice, trim register and ladder, the input c
      - low
      - Not acted on yet. MP4 and MN4 are to be widened to 16 times the width of the least significant switch, and a Monte Carlo test of the trim steps' monotonicity added. The wider switches put about five times the switch drain area on OUTP and OUTN, so the change waits for a decision bench run with them, against the 22.6 ps that decision_time has to spare at ss, 125 C. The reviewer's tracking figures agree with the datasheet's, a step 1.57 times larger at 125 C than at -40 C.
      - offset_sigma at 125 C in every `signoff run`, 20 samples a point. The monotonicity test is not written yet.
+
+Review of the decision path
+---------------------------
+
+One fresh reviewer read the requirements, the architecture, the datasheet, the sign-off configuration and the two decision-path issues before they were filed. Findings 15 and 16 come from measurements at review on commit daa1411, and findings 17 to 21 from arithmetic. The rows below keep them as the project acts on them, numbered as the review numbers them. Finding 15 belongs to the wire-resistance issue and is not entered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 32 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - The decision bench found its threshold from the latch input with the clock held low, so the extracted latch's nominal offset of -1.6 to +4.3 mV turned the 1 mV decision, and the extracted slice decided wrong at tt, 27 C, ff, 125 C and ss, -40 C.
+     - high
+     - benches/decision.sp finds the threshold from the slice's own clocked decisions, by a successive-approximation loop in one transient of 22 cycles: five trim bits at the ideal threshold, then ten input bits down to 0.1 mV, one decision a cycle, each held by a sample-and-hold. The timed steps then land 1 mV either side of that threshold.
+     - test_threshold_by_decisions_matches_the_dc_crossing, test_series_voltage_moves_the_threshold_by_itself_over_the_front_gain and the search-range cases of tests/test_decision.py, and decision_time on the schematic at the nine points of every `signoff run`. On the present extracted slice at ss, -40 C the transient takes 121 CPU seconds, against a goal of 10, which issue 11 takes up.
+   * - 17
+     - Taking a CMOS latch's 17 to 19 mV of offset into the trim would need a range of +-59.5 mV, 1.7 times the trim current, which lifts the base-collector bias of comparator 1 at ss, 125 C to about 0.41 V and adds 8 to 9 uA a slice.
+     - high
+     - A candidate qualifies only with at most 5.0 mV sigma of offset at the slice input at 125 C, measured by decisions with mismatch on the decision path alone (row path_offset of signoff/decision_path.toml).
+     - The datasheet's section Decision path study, from `make study-path`: row path_offset over 20 samples at tt for each candidate. Only c, at 4.40 mV, and d, at 4.15 mV, qualify at 125 C, against 11.58 mV for a and 5.92 mV for b. The chosen d keeps the present trim range.
+   * - 18
+     - A trim code searched again at each temperature hides how far one code drifts. The latch's share at the slice input grows 1.61 times from 27 C to 125 C and the trim step 1.29 times, so a code found at 27 C would leave about 2.9 mV sigma at 125 C.
+     - high
+     - benches/code_drift.py searches the code at 27 C and holds it at -40 C and 125 C on the same 20 samples, and the datasheet states the calibration rule that follows.
+     - benches/code_drift.py through `make study-drift`, with tests/test_code_drift.py. Held from 27 C the residual is 0.46 mV sigma at -40 C and 1.38 mV at 125 C, against 0.38 and 0.67 mV when searched there, so the datasheet's rule calibrates at start-up and again after more than 67 C of change.
+   * - 19
+     - The offset row by decisions on the extracted slice cannot fit the CI budget: the extracted slice took about 44 CPU seconds a sample for its DC sweeps alone, and the plan can spend about 10.
+     - high
+     - The decision bench carries the method, one transient a sample with the search inside it. Its cost on the extracted slice is dominated by the sparse factorisation of the wiring network, 94 of 121 CPU seconds at ss, -40 C, and ngspice's KLU solver, which would cut it, stops on the npn13G2 with a time step too small.
+     - Open, in issue 11, which lands the offset row by decisions within the budget.
+   * - 20
+     - The benches loaded Q with 5 fF, while Q drives a lane of about 470 um to the encoder, 60 to 80 fF and three gate inputs, which adds about 0.2 ns at ss, -40 C.
+     - high
+     - The decision bench loads Q and QB each with the longest lane of the block plan, 480 um of Metal5 at a 1.25 um pitch, 77.6 fF and 211 ohm in four sections into three encoder gate inputs. The hold latch's output stage drives it. The datasheet's section Timing at ss, -40 C adds leaf, decision, encoder, setup and skew.
+     - test_lane_matches_the_kit_per_length_values, and decision_time on the schematic at the nine points. With the lane the drawn slice took 865.5 ps at ss, -40 C. The chosen path takes 357.9 ps there and 376.9 ps at ss, 125 C on the schematic, and the datasheet's timing line leaves 27 ps with an encoder of 13 stages.
+   * - 21
+     - The clock leaf sat outside every current share, while 31 extracted latch clock pins alone draw 0.43 mA at 1.32 V and 500 MHz.
+     - medium
+     - The decision bench counts the leaf's supply with the slice's, and the project's row slice_current holds the two together at 158 uA at ff, 125 C. The clock tree's share falls to its trunk, 0.15 mA. Each candidate's clock load is printed as clk_load_ff.
+     - test_leaf_current_matches_a_capacitor_of_the_clock_load and test_common_mode_and_currents_match_hand_values. The chosen path draws 348.1 uA with its leaf at ff, 125 C, so slice_current stays missed.

@@ -1,6 +1,6 @@
 # flash5 datasheet
 
-flash5 is the 5-bit flash quantizer of annulus. This datasheet grows with the block. So far it covers the preamp core, flash5_preamp, the comparator slice built around it, flash5_slice, with its trim register flash5_trimreg, and the reference ladder, flash5_ladder. The slice exists as a schematic and a layout, and every slice figure below comes from the schematic netlist. The block takes its input at a common mode of 1.33 V, and the block plan at the end shows how 31 comparators, the ladder, the encoder, the bias block and the clock tree fit the area row.
+flash5 is the 5-bit flash quantizer of annulus. This datasheet grows with the block. So far it covers the preamp core, flash5_preamp, the comparator slice built around it, flash5_slice, with its trim register flash5_trimreg, and the reference ladder, flash5_ladder. The slice exists as a schematic and a layout, and every slice figure below comes from the schematic netlist. The layout predates the decision path that the section Decision path study chose. The block takes its input at a common mode of 1.33 V, and the block plan at the end shows how 31 comparators, the ladder, the encoder, the bias block and the clock tree fit the area row.
 
 ## Preamp core
 
@@ -51,9 +51,9 @@ Each of the 31 slices takes the preamp core and adds what a decision at 500 MHz 
 | tails | M1, M2 with cascodes M3, M4 | copies of the 30 uA reference on VBN, cascode gate VBC |
 | trim | MU0 to MU5, MP0 to MP4, MN0 to MN5 | 32 units of l = 2 um on VBT, binary groups steered by sg13_hv_nmos switches into OUTP or OUTN |
 | emitter trickles | M12 to M15 | two diode-connected sg13_hv_nmos in series from each of EA and EB to VSS, which hold the emitters down in power-down |
-| followers | Q5, Q6 with sinks M5, M6 and trickle M7, M8 | the trickle is a diode-connected sg13_hv_nmos that keeps current flowing when VBN is off |
-| second stage | M9 to M11, R3, R4 | rppd loads of about 3.4 kOhm to VDD hold the latch input near VDD |
-| latch and hold | flash5_latch | StrongARM deciding on CLK rising, with a hold latch set from the inverters S and R, see Latch below |
+| followers | Q5, Q11, Q16 and Q6, Q12, Q17 with sinks M5, M6 and trickles M7 with M29, M8 with M30 | three npn13G2 a side, and each trickle two diode-connected sg13_hv_nmos in series that keep current flowing when VBN is off |
+| second stage | M9 to M11, R3, R4 | a wide pair at l = 0.2 um into rppd loads of about 3.1 kOhm to VDD, which hold the latch input a fixed drop below VDD |
+| latch and hold | flash5_decision | StrongARM deciding on CLK rising, with a hold latch that drives the output lanes, see Choice below |
 
 The trim unit mirrors its own bias line VBT rather than VBN. The unit devices are long (l = 2 um) and the tail devices short (l = 0.5 um), and a common gate would let their ratio drift with temperature. The units were 6 um long until the slice redraw, which shortened them to fit the block plan, and the trim step over temperature in After the redraw below shows that the step still tracks the offset. With eight units in their own diode on VBT, fed from the bias block in proportion to the tail reference, the ratio holds and the input-referred step scales with VT as the npn offset does. The trim code counts units steered into OUTP, and code 16 balances the loads because a fixed unit always flows into OUTN.
 
@@ -188,46 +188,153 @@ These figures are of the latch before its precharge devices were widened at comm
 
 The input pair comes within 7 % of the 5.8 mV of the row, and the cross-coupled pair and the S and R stages give the rest. The kit draws the length of every sg13_lv device with 2 nm sigma and its width with 4 nm sigma whatever its size, and scales only the threshold shift with area, as sg13g2_moslv_mismatch.lib and sg13g2_moslv_mod_mismatch.lib show.
 
-### Decision time
+### Decision bench
 
-The decision bench finds the threshold with the clock held low, then steps the input from the opposite full scale to 1 mV past it 500 ps before a rising edge, once upward and once downward. It times CLK rising through VDD/2 to Q through VDD/2 and reports the slower polarity, and a wrong or missing decision counts one full period of 2000 ps. The figures below come from an earlier `signoff run signoff/flash5.toml` with the old latch. They and the rest of this section predate the latch redraw of commit ef322c2 and the clock leaf, and the section Latch bench below gives the decision bench's figures with both.
+The decision bench, benches/decision.sp, drives the slice as the block will and finds its threshold from the slice's own clocked decisions. It runs one transient of 22 cycles at 500 MHz.
 
-| Corner | -40 C | 27 C | 125 C |
+| Cycles | Input | What happens |
+|---|---|---|
+| 0 | ideal threshold, 375 mV | warm-up at mid code 16 |
+| 1 to 5 | ideal threshold | trim search, most significant bit first, a high decision keeps the bit |
+| 6 to 15 | trial of the input search | threshold search from 51.2 mV down to 0.1 mV, a low decision keeps the bit |
+| 16, 17 | low end of full scale, -400 mV | the slice decides low |
+| 18 | threshold + 1 mV, stepped 500 ps before the edge | upward decision, timed |
+| 19, 20 | high end of full scale, +400 mV | the slice decides high |
+| 21 | threshold - 1 mV, stepped 500 ps before the edge | downward decision, timed |
+
+Each search trial starts 550 ps before its edge. A sample-and-hold reads Q against QB 1.35 ns after the edge and keeps the bit, and the trial of the next cycle follows from the bits kept so far. The threshold is the input search's result plus half its last step. Every device of the slice, the latch included, is therefore inside the threshold that the timed steps are taken from. The run stops with an error when a search bit is read between the two decisions, or when all ten input bits agree, which means that the threshold lies outside the search range of +-51.2 mV.
+
+The bench uses the trim code that its own search finds. Without mismatch that is mid code 16 at all nine points on the schematic, since the nominal slice sits within one trim step of the ideal threshold. With trim_search = 0 the bench holds the code trim_hold instead, 16 unless you set it, which is how the study below measures untrimmed thresholds.
+
+The slice sees its real loads. An ideal 500 MHz clock drives the slice CLK pin through a clock leaf of two sg13_lv inverters, sized as in the latch bench, on a supply of its own. Q and QB each drive the longest output lane of the block plan, 480 um of Metal5, 0.2 um wide at a 1.25 um pitch, with half its length over Metal4. By the kit's nominal extraction values that is 77.6 fF and 211 ohm, which the bench splits into four sections and ends in three sg13_lv gate inputs of the encoder's least size (n 0.5 um, p 1.0 um).
+
+| Figure | Meaning |
+|---|---|
+| tdec_ps | slower of the two timed decisions, CLK pin through VDD/2 to Q through VDD/2 at the slice's end of its lane, a wrong or missing decision counting 2000 ps |
+| threshold_mv, trim_code | threshold and trim code that the search found |
+| vcm_latch_v | latch input common mode with the clock low, just before the last search edge |
+| islice_ua | mean current of VDDA, VDD and the leaf's supply over the six timed cycles, the slice charging its lanes |
+| clk_load_ff | charge into the CLK pin on the last rising edge, over VDD |
+| vbc_max_v | largest base-collector forward voltage of any npn13G2 of the preamp and followers over the whole run |
+
+tests/test_decision.py checks the search against a second simulation and against hand values. On the schematic at tt, 27 C the threshold by decisions agrees with the DC zero of LP - LN with the clock held low, 374.75 mV both. A fixed 5 mV in series with the latch input INP moves the threshold by -1.10 mV against -5 mV over the front gain of 4.95, -1.01 mV, 9 % apart. The leaf draws 21.46 uA into the slice and 21.48 uA into a plain capacitor of the measured clock load. The lane in the deck matches the hand figure from the kit's Metal5 values within 1 %. Taps spread to move the threshold by 8 mV either way make the trim search land below and above mid code and bring the threshold back within one step. A threshold 52 mV off fails and one 50 mV off is found.
+
+The search keeps the last trial that still decides high, so after it the threshold lies up to one trim step below the ideal one. Over the 20 samples of the code drift study below this leaves a mean of -0.82 mV at 27 C, which the sigma of offset_sigma does not see.
+
+On the schematic the bench takes about 7 CPU seconds at tt, 27 C. On the extracted netlist of the slice as laid out before this study, at ss, -40 C, it takes 121 CPU seconds, 94 of them in the sparse factorisation of the wiring network. ngspice's KLU solver, which would cut that, stops on the npn13G2 with a time step too small, on the schematic as well. The goal of 10 CPU seconds a sample on the extracted slice is not met, and issue 11, which runs the offset row by decisions, takes it up.
+
+### Decision path study
+
+The extracted slice did not decide at 1 mV, and on the schematic the drawn latch needs 865 ps at ss, -40 C once Q drives its lane. Four candidates were drawn as netlists under benches/study and run on the decision bench through signoff/decision_path.toml. Each candidate keeps the preamp core, the tails, the trim and the emitter trickles.
+
+| Candidate | Decision path |
+|---|---|
+| drawn | followers with 1 um sinks, second stage of 4 um devices at 30 uA into 3.4 kOhm, flash5_latch |
+| a | the drawn front end and a StrongARM resized for the lane, with feedback inverters SF and RF beside the core so that S and R can be strong, its core nets SB, RB, DP and DN routed locally |
+| b | two followers a side with 1.5 um sinks, a second stage of 6 um devices at about 40 uA into 5.2 kOhm, a StrongARM with a stronger tail and hold outputs sized for the lane |
+| c | an npn13G2 current-mode latch on the preamp outputs, switched by sg13_lv devices on CLK and CLKB, ahead of a StrongARM with sg13_hv_nmos inputs fired on a delayed clock, which drives the lane from SB and RB |
+| d | three followers a side with 3 um sinks, a second stage of 15 um devices at l = 0.2 um, about 78 uA into 3.1 kOhm, and flash5_decision, the StrongARM of a with restore devices |
+
+The figures come from `make study-path` at commit 5798ae3 on the candidate netlists of that commit, at 1 mV past the threshold found by decisions with the lane and the leaf. The wired figures use each candidate's lumped model of the extraction, benches/study/slice_NAME_wired.spice, which puts the routing that the candidate would be drawn with on each net of the decision path as a capacitor to VSS, 2.5 to 5 fF on local nets. The offset is the sigma of threshold_mv over 20 samples at tt with the trim held at mid code, on slice_NAME_path.spice, which leaves mismatch on the decision path alone. The areas are estimates from the device footprints at the drawn slice's density, and the clock load is at ff, 125 C.
+
+| Candidate | ss, -40 C | ss, 125 C | wired, ss, -40 C | wired, ss, 125 C | islice_ua at ff, 125 C | clk_load_ff | offset at 27 C | offset at 125 C | area |
+|---|---|---|---|---|---|---|---|---|---|
+| drawn | 865.5 ps | 922.8 ps | | | 211.7 uA | 15.2 fF | 10.70 mV | 17.24 mV | 1,230 um2 |
+| a | 380.0 ps | 415.3 ps | 461.8 ps | 521.5 ps | 262.9 uA | 22.6 fF | 6.95 mV | 11.58 mV | 1,800 um2 |
+| b | 385.8 ps | 417.3 ps | 475.8 ps | wrong | 245.6 uA | 17.0 fF | 3.99 mV | 5.92 mV | 1,610 um2 |
+| c | 536.8 ps | 737.5 ps | wrong | wrong | 193.7 uA | 3.4 fF | 2.02 mV | 4.40 mV | 1,360 um2 |
+| d | 357.9 ps | 376.9 ps | 444.7 ps | wrong | 348.1 uA | 26.3 fF | 3.06 mV | 4.15 mV | 2,060 um2 |
+
+A wrong entry means that the upward decision after the step from the low end of full scale came out wrong. c's clock load is only its CLK pin, because its CMOS latch hangs on internal clock phases whose current counts on VDD.
+
+Three things set these figures.
+
+- Driving the lane costs the drawn hold latch almost 500 ps at ss, -40 C. A hold-latch output stage sized for the lane, p 9.6 um and n 3 um in a and d, brings the drawn front end to about 380 ps, and a separate lane-driver inverter was slower.
+- At ss, 125 C the front end is the limit. After the full-scale step it has recovered to only 1.1 to 1.7 mV at the latch input by the edge in a and b, so their latches start from almost nothing. d's wide second stage and stronger followers recover faster, and d is the only candidate under 400 ps at all nine points.
+- The latch's own offset reaches the input through the front gain. d's gain to LP - LN is 4.95 at tt, 27 C against 1.83 for the drawn slice, and its decision path gives 4.15 mV sigma at the slice input at 125 C.
+
+c's current-mode latch regenerates fast, but its delayed CMOS latch and its 3 kOhm loads made it the slowest candidate after the lane, and its track phase lags the full-scale step, so it decides wrong on its wired netlist. It has the smallest offset and current, so it is the candidate to take up again if d cannot be laid out within 400 ps.
+
+The study's working notes, attempts and scripts stay under build/study and are not kept in the repository. Each candidate went through 12 to 30 sizings, and the attempts that matter are in the reasons above.
+
+### Choice
+
+The slice schematic takes candidate d. It is the only candidate that decides within 400 ps at all nine points on the schematic with the lane, it keeps 23 ps of margin at ss, 125 C, and its decision path keeps 4.15 mV sigma at the slice input at 125 C, inside the 5.0 mV that lets the present trim range cover 3.5 sigma of the whole untrimmed offset. It does not stick near balance at ff or tt, 125 C, in the study's bisections and scans on the schematic and the wired netlist, where the drawn latch leaves Q and QB near mid-rail for latch inputs of +30 to +75 uV at ff, 125 C.
+
+| Stage | Devices | Size |
+|---|---|---|
+| followers | Q5, Q11, Q16 on OUTP, Q6, Q12, Q17 on OUTN | npn13G2, three in parallel a side |
+| follower sinks | M5, M6 | sg13_lv_nmos w = 3 um, l = 0.5 um, ng = 2 |
+| follower trickles | M7 with M29, M8 with M30 | two diode-connected sg13_hv_nmos w = 0.3 um, l = 2 um in series a side |
+| second stage | M9, M10 | sg13_lv_nmos w = 15 um, l = 0.2 um, ng = 8 |
+| second-stage tail | M11 | sg13_lv_nmos w = 10.42 um, l = 0.5 um, ng = 4, 2.6 times the 30 uA reference |
+| second-stage loads | R3, R4 | rppd w = 0.5 um, l = 6 um, about 3.1 kOhm to VDD |
+| decision latch | flash5_decision | StrongARM with tail 11.69 um, input pair 10.5 um, cross-coupled pair 3.26 um, S and R inverters p 2.19 um, feedback inverters SF and RF, restore devices M45 and M46, and a hold latch whose outputs, p 9.6 um and n 3 um, drive the lanes |
+
+The restore devices M45 and M46 pull the losing core node back to VDD once the winning side has set SZ or RZ. On this front end the S and R inverters of a trip near 0.92 V at ff, 125 C, above the 0.7 V where SB and RB stall together near balance, so without them both S and R rise.
+
+d leaves three things unmet, and each is printed where it belongs.
+
+- Its wired netlist decides wrong after the step at ss, 125 C and takes 444.7 ps at ss, -40 C. 3 fF on OUTP and OUTN alone gives 592.6 ps at ss, 125 C in the study's runs, and the extracted drawn slice carries 19.1 and 27.3 fF there, so the layout must keep the preamp outputs short. A clamp of the preamp output swing recovered the wired case to 394.6 ps with a real sg13_hv_pmos clamp and to 379.7 ps with an ideal one, and cost 8 ps on the schematic. Issue 20 lays the path out and takes the clamp up.
+- The slice and its leaf draw 348.1 uA at ff, 125 C against the 158 uA of slice_current, and 31 such comparators alone would draw 10.8 mA against the 6 mA of supply_current. The section Current gives the shares.
+- Its area estimate of 2,060 um2 is over the 1,280 um2 share of the slice, so the block plan does not hold with it.
+
+The schematic is xschem/flash5_slice.sch with the new cell xschem/flash5_decision.sch, and it netlists to benches/study/slice_d.spice device for device. flash5_latch and its benches stay as they are, since the cell is laid out and signed off. The slice layout predates the choice, so tests/test_cell_slice.py fails its gate and npn counts, which signoff/pending lists.
+
+The decision bench gives these figures on the schematic of this choice, from `signoff run signoff/flash5.toml` on the sources of commit 5798ae3.
+
+| Corner | Temperature | tdec_ps | islice_ua | vcm_latch_v | clk_load_ff | vbc_max_v |
+|---|---|---|---|---|---|---|
+| tt | -40 C | 224.5 | 291.1 | 1.085 | 24.3 | 0.192 |
+| tt | 27 C | 229.0 | 291.4 | 1.076 | 24.2 | 0.202 |
+| tt | 125 C | 242.6 | 317.0 | 1.065 | 24.3 | 0.222 |
+| ss | -40 C | 357.9 | 262.5 | 0.971 | 22.2 | 0.287 |
+| ss | 27 C | 361.9 | 273.9 | 0.958 | 22.2 | 0.298 |
+| ss | 125 C | 376.9 | 289.2 | 0.943 | 22.3 | 0.318 |
+| ff | -40 C | 149.6 | 320.9 | 1.205 | 26.4 | 0.098 |
+| ff | 27 C | 152.3 | 320.0 | 1.198 | 26.3 | 0.107 |
+| ff | 125 C | 162.0 | 348.1 | 1.189 | 26.3 | 0.123 |
+
+The same run meets offset_sigma on the schematic with 0.63 mV at most, through the offset bench, which still reads the latch input with the clock held low. offset_raw_sigma reads 4.86 to 8.52 mV.
+
+### Timing at ss, -40 C
+
+The encoder must take the decision and register it before the next rising edge. At ss, -40 C and 1.08 V the path adds up as follows.
+
+| Part | Time | Source |
+|---|---|---|
+| clock leaf, ideal edge to the slice CLK pin | 114 ps | decision bench, d at ss, -40 C |
+| decision with the lane | 358 ps | decision bench, d at ss, -40 C |
+| encoder, 11 to 13 fan-out-of-4 stages | 1,177 to 1,391 ps | 107 ps a stage at ss, -40 C, 1.08 V, from a study deck of sg13_lv inverters outside the repository |
+| setup of flash5_dff | 60 ps | a study deck outside the repository, which captured a falling D 60 ps before the edge and lost it 20 ps before |
+| skew between the leaf and the encoder's clock | 50 ps | allowance, not measured |
+| total | 1,759 to 1,973 ps | against 2,000 ps |
+
+The encoder is not drawn yet, so its line is the stage count of the design review, finding 20. With 13 stages 27 ps remain, which leaves the encoder no room to grow.
+
+### One trim code over temperature
+
+A part loads its trim codes once, so the code found at one temperature must hold at the others. benches/code_drift.py searches the code of each of 20 mismatch samples at tt, 27 C with the decision bench, then holds that code at -40 C and 125 C on the same samples, and searches again there for comparison. It stops when the held code does not reproduce the searched threshold at 27 C within 0.2 mV. The figures come from `make study-drift` on the schematic of commit 5798ae3.
+
+| Temperature | Residual sigma, code held from 27 C | Residual sigma, code searched there | Largest held residual |
 |---|---|---|---|
-| tt | 342 ps | 350 ps | 372 ps |
-| ss | 640 ps | 612 ps | 594 ps |
-| ff | 224 ps | 236 ps | 265 ps |
+| -40 C | 0.46 mV | 0.38 mV | 1.75 mV |
+| 27 C | | 0.49 mV | |
+| 125 C | 1.38 mV | 0.67 mV | 4.35 mV |
 
-decision_time held at tt and ff and missed at ss with the old latch. The section Latch gives the redraw that followed.
+The codes spread from 10 to 20. Held from 27 C, the residual grows to 1.38 mV sigma at 125 C. That is inside the 2 mV of offset_sigma, but over the 1.0 mV that the offset budget of the architecture allows the residual, and twice that of a fresh search. The decision path's share of the offset does not scale with VT as the trim step does, as finding 18 of the design review works out, and d's front gain divides that share without removing it.
 
-Three attempts at the front end moved the ss, -40 C figure by 15 ps at most. They were run on edited copies of the slice netlist at ss -40 C, tt 27 C and ff 125 C during the study, and the copies are not kept in the repository. A tail of 1.5 times the current gave 527 and 612 ps for the two polarities, twice the second-stage load resistance gave 640 and 607 ps, and twice the second-stage current at half the load gave 530 and 631 ps, against 541 and 629 ps for the design as drawn. The follower sinks were cut from 1.6 um to 1.0 um in the same study, which saved 10 uA of VDDA per slice and did not move the decision time.
+The calibration rule of flash5 is therefore a foreground calibration at start-up, at the operating temperature, repeated whenever the die temperature has moved by more than 67 C since the last one. 67 C is the largest step measured here that keeps the residual under 1.0 mV, from 27 C down to -40 C, and no finer step was run.
 
 ### Latch input common mode
 
-The second stage sets the latch input at VDD less half its tail current times R3. The decision bench prints it as vcm_latch_v.
+The second stage sets the latch input at VDD less half its tail current times R3. The decision bench prints it as vcm_latch_v, and the section Choice gives it at the nine points, from 0.943 V at ss, 125 C to 1.205 V at ff, -40 C. The window follows VDD and not VDDA.
 
-| Corner | -40 C | 27 C | 125 C |
-|---|---|---|---|
-| tt | 1.154 V | 1.150 V | 1.145 V |
-| ss | 1.036 V | 1.031 V | 1.025 V |
-| ff | 1.274 V | 1.271 V | 1.267 V |
-
-At the crossings of `make study-crossings` the window holds: 1.036 V at ss, -40 C and 1.030 V at ff, 125 C with VDD at 1.08 V and VDDA at 1.57 V, where the decision takes 374 ps. The window from 1.02 V to 1.28 V follows VDD and not VDDA.
-
-The same target runs the two supplies against each other, since their tolerances are independent.
-
-| Point | VDD | VDDA | tdec_ps | vcm_latch_v |
-|---|---|---|---|---|
-| ss, -40 C | 1.08 V | 1.73 V | 632 ps | 1.031 V |
-| ss, -40 C | 1.32 V | 1.57 V | 332 ps | 1.276 V |
-| ff, 125 C | 1.08 V | 1.73 V | 373 ps | 1.027 V |
-| ff, 125 C | 1.32 V | 1.57 V | 266 ps | 1.269 V |
-
-The slice decides correctly at all four. The decision time at ss, -40 C drops to 332 ps with VDD at its maximum, which confirms that VDD sets the latch's speed there.
+Before the study, with the drawn second stage and flash5_latch, `make study-crossings` ran the decision bench with both supplies at their minimum and with the two supplies opposed, and the slice decided correctly at all four points. Those runs predate the lane load and the search by decisions, and the crossings have not been run again for the chosen path.
 
 ### Halved tail mirror
 
-`make study-halved` applies tests/faults/tail_mirror_halved.patch to a copy, which halves M1 and M2, and runs the decision bench at the nine points.
+`make study-halved` applies tests/faults/tail_mirror_halved.patch to a copy, which halves M1 and M2, and runs the decision bench at the nine points. The figures below come from the drawn slice before the decision path study, with 5 fF on Q and the threshold found with the clock held low, and the fault's study on the chosen path belongs to the slice faults issue.
 
 | Corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
@@ -239,17 +346,21 @@ Halving the tails costs 5 to 44 ps. No point where the design as drawn meets 400
 
 ### Current
 
-At ff, 125 C with the 500 MHz clock one slice draws 92.5 uA from VDDA and 73.9 uA from VDD, as the decision bench of the `signoff run` reads them through zero-volt sources in its supply lines. The trim register draws only while it shifts, 7.8 uA at TCLK 50 MHz at ff, 125 C, as benches/trimreg.sp prints idd_ua in the ff case of tests/test_trimreg.py.
+Each comparator's share is its slice and its clock leaf together, with the charge of its two lanes, at most 158 uA at ff, 125 C, the project's row slice_current. The clock tree's share falls to its trunk, 0.15 mA. The chosen path draws 348.1 uA there, 126.6 uA from VDDA, 196.3 uA from VDD and 25.2 uA in the leaf, as the decision bench reads them through zero-volt sources in its supply lines. A study copy of the slice with a zero-volt source in the supply of each stage, run outside the repository during the study, splits it as follows.
 
-| Share at ff, 125 C | Per slice | 31 slices |
+| Share at ff, 125 C | Per comparator | 31 comparators |
 |---|---|---|
-| preamp tails, trim and followers, VDDA | 92.5 uA | 2.87 mA |
-| second stage and latch, VDD | 73.9 uA | 2.29 mA |
-| ladder, from the plan | | 0.20 mA |
-| bias references on VDDA, from the bench values | | 0.06 mA |
-| sum before encoder and clock tree | | 5.42 mA |
+| preamp core, tails and trim, VDDA | 71.6 uA | 2.22 mA |
+| followers, VDDA | 55.0 uA | 1.71 mA |
+| second stage, VDD | 90.2 uA | 2.80 mA |
+| latch core, VDD | 60.7 uA | 1.88 mA |
+| hold latch and lane drive, VDD, about 18 uA of it the lanes' charge | 45.5 uA | 1.41 mA |
+| clock leaf | 25.2 uA | 0.78 mA |
+| sum | 348.1 uA | 10.79 mA |
 
-Against the 6 mA row this leaves 0.58 mA for the encoder and the clock tree, which the design review measured at about 0.6 mA for the clock tree alone, and no room for the 0.5 mA margin that the budget asks. The VDD share is the one to cut: the latch takes 41.8 uA of it at ff, 125 C in one run of benches/latch.sp by hand at VDD 1.32 V, 1.27 V input common mode and 10 mV, which is not kept as a test, and the second-stage tail carries a copy of the 30 uA reference. The two add to about 72 uA against the 73.9 uA of the slice, which checks the VDD figure. The test test_common_mode_and_currents_match_hand_values checks the VDDA figure at tt, 27 C, 81.3 uA against a hand sum of 87.8 uA from the mirror ratios.
+The comparators alone draw 10.8 mA, against the 6 mA of supply_current, which is not measured yet. Before the study the drawn slice drew 166.4 uA at ff, 125 C without its leaf and lanes. The lanes' charge depends on how often Q toggles, here twice in the six timed cycles. The trim register draws only while it shifts, 7.8 uA at TCLK 50 MHz at ff, 125 C, as benches/trimreg.sp prints idd_ua in the ff case of tests/test_trimreg.py.
+
+The speed at ss, 125 C and the current pull against each other in every candidate. The preamp core, the leaf and the lanes alone take about 120 uA at ff, 125 C, which leaves about 38 uA of the share for the followers, the second stage and the latch, where the drawn followers and second stage alone took 55 uA. test_common_mode_and_currents_match_hand_values checks the VDDA figure at tt, 27 C, 114.4 uA against a hand sum of 117.8 uA from the mirror ratios, and the latch input common mode, 1.076 V against 1.074 V.
 
 ### Power-down of the preamp
 
@@ -481,8 +592,8 @@ flash5 must fit 80,000 um2, and the plan keeps a tenth of that spare, so it hold
 | guard and supply ring round the block | 3 um on each side | 3,927 um2 |
 | block | 133.37 x 527.23 um | 70,316 um2 |
 
-The array is as tall as the ladder at the comparator pitch, 473.97 um, a little more than 16 comparators, because the ladder's row 0 holds VRN and VRP below comparator 1. Row 16 holds only comparator 16, whose taps both come from the ladder's midpoint, so the bias block takes the other place and feeds VBN, VBC and VBT to both columns over the shortest run. The Q outputs, the trim chain and the clock run over the comparators on Metal4 and Metal5 lanes, down to the encoder and the channel, and take no area of their own.
+The array is as tall as the ladder at the comparator pitch, 473.97 um, a little more than 16 comparators, because the ladder's row 0 holds VRN and VRP below comparator 1. Row 16 holds only comparator 16, whose taps both come from the ladder's midpoint, so the bias block takes the other place and feeds VBN, VBC and VBT to both columns over the shortest run. The Q outputs, the trim chain and the clock run over the comparators on Metal4 and Metal5 lanes, down to the encoder and the channel, and take no area of their own. Each comparator's Q and QB take a Metal5 lane 0.2 um wide at a 1.25 um pitch, so the 32 lanes of one column use 40 um of the 56.22 um over it, and the longest lane, from row 16 to the encoder, is 480 um. The decision bench loads Q and QB with it.
 
 The figures come from the cells as this commit draws them. tests/test_cell_ladder.py rebuilds the plan from the drawn slice, trim register and ladder in test_block_plan_fits_the_area_row_with_margin and test_comparator_fits_its_share, so a cell that grows past the plan fails `make check`. The project's rows slice_area and trimreg_area hold the two comparator cells at 1,280 um2 and 320 um2, which together leave the plan inside its limit. trimreg_area is met in `signoff run` and binding. slice_area is a stretch row, because flash5_slice is not yet a laid-out cell of signoff/flash5.toml and its area figure does not exist there. A scratch configuration of the slice alone gave 1,229.5 um2.
 
-The encoder, the bias block and the clock trunk are not drawn yet, so their shares are budgets. The encoder has its own 5,000 um2 in the architecture, and the bias block and the trunk must fit the places given here.
+The figures of this section are of the slice as laid out, which predates the decision path of the study. That path is estimated at 2,060 um2, and drawn at that size it would not fit the plan. The encoder, the bias block and the clock trunk are not drawn yet, so their shares are budgets. The encoder has its own 5,000 um2 in the architecture, and the bias block and the trunk must fit the places given here.
