@@ -245,6 +245,16 @@ meas tran found_v find v(found) at=$&stop
 let threshold = found_v
 let threshold_mv = threshold * 1e3
 
+* Fail a search that contradicts itself. With a code inside the range the slice decided high at the ideal
+* threshold with that code and low with the next, so its threshold lies below the ideal by less than a step,
+* taken as 3 mV. A threshold outside that window means that decisions depend on their history.
+if trim_search > 0.5 and trim_code > 0.5 and trim_code < 30.5
+  if threshold > ideal + 1e-4 or threshold < ideal - 3e-3
+    echo "decision: error: threshold $&threshold_mv mV contradicts the trim search at code $&trim_code"
+    quit 1
+  end
+end
+
 * Take the latch input common mode with the clock low, just before the last search edge
 meas tran lp_low find v(x1.lp) at=$&before_search
 meas tran ln_low find v(x1.ln) at=$&before_search

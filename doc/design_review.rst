@@ -297,3 +297,63 @@ One fresh reviewer read the requirements, the architecture, the datasheet, the s
      - medium
      - The decision bench counts the leaf's supply with the slice's, and the project's row slice_current holds the two together at 158 uA at ff, 125 C. The clock tree's share falls to its trunk, 0.15 mA. Each candidate's clock load is printed as clk_load_ff.
      - test_leaf_current_matches_a_capacitor_of_the_clock_load and test_common_mode_and_currents_match_hand_values. The chosen path draws 348.1 uA with its leaf at ff, 125 C, so slice_current stays missed.
+
+Review of the decision-path choice
+----------------------------------
+
+One fresh reviewer read the decision-path change at commits 5798ae3 and 94221f5, against the architecture, the earlier findings and the locked limits. It ran ngspice decks of its own through `signoff sim`, with a copy of the decision bench that takes extra capacitance and crossing corners and that reproduces the bench's 357.9 and 376.9 ps for d, and worked the rest by arithmetic. The rows keep its findings as the project acts on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 32 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 6.1
+     - d's margin at ss, 125 C is the preamp's recovery from the full-scale step. Extra capacitance on each of OUTP and OUTN gives 381.6 ps with 0.5 fF, 387.7 ps with 1 fF, 408.3 ps with 2 fF and 592.6 ps with 3 fF, against 376.9 ps without, and the extracted drawn slice carries 19.1 and 27.3 fF there. a, given the same front-end wiring, fails too, so the study's wired columns do not compare like with like. (run)
+     - high
+     - Not acted on yet. The datasheet's section Choice gives the sweep and says that d leads on the schematic only. Issue 20 is to put a recovery fix, such as a clamp of the preamp output swing, into the schematic before the layout, with a capacitance budget for each front-end net, and to rank the candidates again on one wiring model.
+     - Open, issue 20: a sweep of OUTP and OUTN capacitance at ss and ff with wcs devices at 125 C, then the extracted slice at the nine points.
+   * - 6.2
+     - At ff MOS devices with wcs resistors, capacitors and npn13G2 at 125 C, a crossing outside the nine points, d's upward decision is wrong on its schematic at VDDA 1.73 V and 1.57 V, also with a 2 ps step. The latch fires while LP - LN is still -2.0 mV, SB and RB stall together near 0.68 V, S and R both rise, and Q runts to 0.554 V on its lane. It passes at 85 C, at VDD 1.08 V and with 1.5 mV of overdrive, and the mirror crossing ss with bcs passes. (run)
+     - high
+     - Not acted on yet. The crossing joins the corners that todo:flash5:crossings must run for decision_time, and the recovery fix of 6.1 is the mend.
+     - Open, the crossings of issue 12 and todo:flash5:crossings.
+   * - 6.3
+     - d draws 348.1 uA at ff, 125 C, 367.4 uA at the ff and wcs crossing, and 31 comparators with the ladder, bias, trunk and encoder come to 11.4 mA against the 6 mA of supply_current. The preamp core, followers and leaf alone take 151.8 uA of the 158 uA share. The bench charges the lanes at two toggles in six cycles, while the dynamic bench's sine at 3/8 of fs toggles about 18.8 comparators a cycle, about 1.0 mA of lane charge for the block. (arithmetic and run)
+     - high
+     - Not acted on. No candidate met the share, and the datasheet's section Current gives the shares and says that the speed at ss, 125 C and the current pull against each other. slice_current stays a missed stretch row.
+     - The stretch row slice_current at the nine points of every `signoff run`, and later itotal_ma of the dynamic bench.
+   * - 6.4
+     - At 2,060 um2 and the slice's width the comparator pitch grows from 29.18 um to about 44 um, the ladder to about 696 um and the block to about 99,900 um2, against the 80,000 um2 of the area row. About 1,280 um2 is the largest slice that keeps the plan's 10 % margin. (arithmetic)
+     - high
+     - Not acted on. The datasheet's sections Choice and Block plan say that the plan does not hold with d as estimated. The layout decides the real area.
+     - Open, issue 20: slice_area on the laid-out slice and test_block_plan_fits_the_area_row_with_margin on it.
+   * - 6.5
+     - A fan-out-of-4 stage of the encoder's least inverter, n 0.5 um and p 1.0 um, takes 127.3 ps at ss, -40 C and 126.6 ps at ss, 125 C, against the 107 ps of the first timing line, so 13 encoder stages do not fit 2 ns. The wired decision adds about 87 ps and the coupling between the Q and QB lanes 13 to 14 ps, which leaves about 10.5 stages. (run and arithmetic)
+     - high
+     - The datasheet's timing line now uses 127 ps a stage and says that only about 11 stages fit, and that an encoder of more must register its Gray bits first, with the added loop delay in the NTF model.
+     - Open, issue 13: the timing of the drawn encoder at ss, -40 C and ss, 125 C.
+   * - 6.6
+     - With tail_mirror_halved applied, d fails decision_time only at ss, 125 C, by about 2 ps, 401.7 ps with the bench's step and 402.5 ps with a 2 ps step, and adding breakpoints alone moved the figure by 3.5 ps. Any mend of 6.1 or 6.2 will hide the fault. (run)
+     - medium
+     - Not acted on yet. The fault belongs to issue 12, which lists it as flash5:faults:tail_mirror_halved with this analysis where it passes.
+     - Open, issue 12.
+   * - 6.7
+     - The 67 C calibration step of the first rule came from the downward step alone. Upward, the drift over 98 C is four times larger, a straight line gives about 1.0 mV at a 67 C rise, and the held drift at 125 C follows the code by about -0.25 mV a code, so the trim step grows faster with temperature than the offset. Only tt was run. (arithmetic on the team's figures)
+     - medium
+     - The datasheet's rule now repeats the calibration after 50 C, with the straight-line estimate of about 0.94 mV named as an estimate. Runs upward at ss and ff, and the temperature coefficient of the VBT current as a variable of the bias block, are not done.
+     - benches/code_drift.py with --search-temp and --temps, run upward at ss and ff, not yet run.
+   * - 6.8
+     - The offset row by decisions cannot fit CI with d. The decision bench on the extracted drawn slice took 95 CPU seconds at ss, -40 C in the reviewer's run, 121 in the team's, so 180 samples would take 5 to 7 CPU hours against 9 CPU minutes. A copy with the wire resistance merged away takes 14.2 CPU seconds with the same threshold at ss, -40 C but a different trim code at tt, 125 C. (run)
+     - medium
+     - Not acted on yet. Issue 11 is to shorten the offset deck to about 12 cycles, compare rc and capacitance-only extraction of d over 20 samples, and otherwise combine schematic Monte Carlo with the shift of the nominal extracted slice.
+     - Open, issue 11: doc/ci_budget.md priced on d's extracted netlist.
+   * - 6.9
+     - On the extracted drawn slice the search ended at 377.85 to 379.25 mV with code 16, although keeping the trim bit at code 16 means that the slice decided high at 375 mV. Its decisions depended on their history by 3 to 4 mV, and the bench printed a threshold anyway. (run)
+     - medium
+     - The decision bench now stops with an error when, with a trim code inside the range, the threshold lies more than 0.1 mV above the ideal one or more than 3 mV below it.
+     - test_threshold_that_contradicts_the_trim_search, with shifts of the input search just past and just inside each bound.

@@ -327,3 +327,27 @@ def test_lane_matches_the_kit_per_length_values():
     assert len(resistors) == 4 and len(capacitors) == 4
     assert sum(capacitors) == pytest.approx(capacitance_ff, rel=0.01)
     assert sum(resistors) == pytest.approx(resistance, rel=0.01)
+
+
+def search_shift(millivolts):
+    """Offset the trial of the input search alone, so that the threshold it finds moves by minus that much."""
+    def edit(lines):
+        return [line.replace("v(psearch) * v(trial)", f"v(psearch) * (v(trial) + {millivolts * 1e-3})")
+                if line.startswith("Bdiff ") else line for line in lines]
+    return edit
+
+
+@pytest.mark.parametrize("millivolts, fails", [(-0.4, True), (-0.3, False), (2.8, True), (2.7, False)])
+def test_threshold_that_contradicts_the_trim_search(tmp_path, slice_netlist, millivolts, fails):
+    # At tt, 27 C the search lands on code 16 and 374.75 mV, so a shift of -0.4 mV reports 375.15 mV, just over the
+    # ideal 375 mV plus 0.1 mV, and 2.8 mV reports 371.95 mV, just under the ideal less 3 mV
+    print(f"decision: input search shifted by {millivolts} mV, the check {'fails' if fails else 'passes'}")
+    code, figures, log = decide(tmp_path, slice_netlist, "contradiction", search_shift(millivolts))
+    if fails:
+        assert code != 0
+        assert "contradicts the trim search" in log
+        assert "tdec_ps" not in figures
+    else:
+        checked = figures_of((code, figures, log), FIGURES)
+        print(f"decision: threshold {checked['threshold_mv']:.2f} mV at code {checked['trim_code']:.0f}")
+        assert checked["trim_code"] == 16

@@ -202,7 +202,7 @@ The decision bench, benches/decision.sp, drives the slice as the block will and 
 | 19, 20 | high end of full scale, +400 mV | the slice decides high |
 | 21 | threshold - 1 mV, stepped 500 ps before the edge | downward decision, timed |
 
-Each search trial starts 550 ps before its edge. A sample-and-hold reads Q against QB 1.35 ns after the edge and keeps the bit, and the trial of the next cycle follows from the bits kept so far. The threshold is the input search's result plus half its last step. Every device of the slice, the latch included, is therefore inside the threshold that the timed steps are taken from. The run stops with an error when a search bit is read between the two decisions, or when all ten input bits agree, which means that the threshold lies outside the search range of +-51.2 mV.
+Each search trial starts 550 ps before its edge. A sample-and-hold reads Q against QB 1.35 ns after the edge and keeps the bit, and the trial of the next cycle follows from the bits kept so far. The threshold is the input search's result plus half its last step. Every device of the slice, the latch included, is therefore inside the threshold that the timed steps are taken from. The run stops with an error when a search bit is read between the two decisions, or when all ten input bits agree, which means that the threshold lies outside the search range of +-51.2 mV. It also stops when the threshold contradicts the trim search. With a code inside the range the slice decided high at the ideal threshold with that code and low with the next, so the threshold must lie at most 0.1 mV above the ideal one and less than a step, taken as 3 mV, below it. A threshold outside that window means that the slice's decisions depend on their history.
 
 The bench uses the trim code that its own search finds. Without mismatch that is mid code 16 at all nine points on the schematic, since the nominal slice sits within one trim step of the ideal threshold. With trim_search = 0 the bench holds the code trim_hold instead, 16 unless you set it, which is how the study below measures untrimmed thresholds.
 
@@ -273,11 +273,15 @@ The slice schematic takes candidate d. It is the only candidate that decides wit
 
 The restore devices M45 and M46 pull the losing core node back to VDD once the winning side has set SZ or RZ. On this front end the S and R inverters of a trip near 0.92 V at ff, 125 C, above the 0.7 V where SB and RB stall together near balance, so without them both S and R rise.
 
-d leaves three things unmet, and each is printed where it belongs.
+One fresh reviewer read the change before it landed and ran decks of its own (Design review findings, Review of the decision-path choice). Its findings qualify the choice. The schematic margin of d is the preamp's recovery from the full-scale step, and it goes with the first femtofarads on OUTP and OUTN: 1 fF more on each gives 387.7 ps at ss, 125 C, 2 fF 408.3 ps and 3 fF 592.6 ps. With the same front-end wiring every candidate fails at ss, 125 C, so d leads only on the schematic. At the crossing of ff MOS devices with wcs resistors, capacitors and npn13G2 at 125 C, which the nine points do not hold, d's upward decision comes out wrong on its schematic, because a fast latch fires while LP - LN is still -2.0 mV.
+
+d leaves these things unmet, and each is printed where it belongs.
 
 - Its wired netlist decides wrong after the step at ss, 125 C and takes 444.7 ps at ss, -40 C. 3 fF on OUTP and OUTN alone gives 592.6 ps at ss, 125 C in the study's runs, and the extracted drawn slice carries 19.1 and 27.3 fF there, so the layout must keep the preamp outputs short. A clamp of the preamp output swing recovered the wired case to 394.6 ps with a real sg13_hv_pmos clamp and to 379.7 ps with an ideal one, and cost 8 ps on the schematic. Issue 20 lays the path out and takes the clamp up.
 - The slice and its leaf draw 348.1 uA at ff, 125 C against the 158 uA of slice_current, and 31 such comparators alone would draw 10.8 mA against the 6 mA of supply_current. The section Current gives the shares.
-- Its area estimate of 2,060 um2 is over the 1,280 um2 share of the slice, so the block plan does not hold with it.
+- Its area estimate of 2,060 um2 is over the 1,280 um2 share of the slice. At the slice's width the comparator pitch grows to about 44 um and the block to about 99,900 um2, against the 80,000 um2 of the area row.
+- It decides wrong at the ff MOS and wcs crossing at 125 C, which the crossings issue must hold.
+- tail_mirror_halved fails decision_time by about 2 ps at ss, 125 C only, so any mend of the recovery will hide the fault.
 
 The schematic is xschem/flash5_slice.sch with the new cell xschem/flash5_decision.sch, and it netlists to benches/study/slice_d.spice device for device. flash5_latch and its benches stay as they are, since the cell is laid out and signed off. The slice layout predates the choice, so tests/test_cell_slice.py fails its gate and npn counts, which signoff/pending lists.
 
@@ -305,12 +309,12 @@ The encoder must take the decision and register it before the next rising edge. 
 |---|---|---|
 | clock leaf, ideal edge to the slice CLK pin | 114 ps | decision bench, d at ss, -40 C |
 | decision with the lane | 358 ps | decision bench, d at ss, -40 C |
-| encoder, 11 to 13 fan-out-of-4 stages | 1,177 to 1,391 ps | 107 ps a stage at ss, -40 C, 1.08 V, from a study deck of sg13_lv inverters outside the repository |
+| encoder, 11 to 13 stages at fan-out 4 | 1,397 to 1,651 ps | 127 ps a stage for the encoder's least inverter, n 0.5 um and p 1.0 um, from a study deck of the review outside the repository |
 | setup of flash5_dff | 60 ps | a study deck outside the repository, which captured a falling D 60 ps before the edge and lost it 20 ps before |
 | skew between the leaf and the encoder's clock | 50 ps | allowance, not measured |
-| total | 1,759 to 1,973 ps | against 2,000 ps |
+| total | 1,979 to 2,233 ps | against 2,000 ps |
 
-The encoder is not drawn yet, so its line is the stage count of the design review, finding 20. With 13 stages 27 ps remain, which leaves the encoder no room to grow.
+The encoder is not drawn yet, so its line is the stage count of finding 20 of the design review. Only about 11 stages of its least gates fit, and the review puts the room at about 10.5 once the wired decision and the coupling between the Q and QB lanes are counted (finding 6.5). A chain of inverters four times larger gave 107 ps a stage in a study deck outside the repository, so wider encoder gates win back part of it. An encoder that needs more stages must register its Gray bits first and convert after the flip-flops, which adds a cycle of loop delay that the NTF model must carry.
 
 ### One trim code over temperature
 
@@ -324,7 +328,7 @@ A part loads its trim codes once, so the code found at one temperature must hold
 
 The codes spread from 10 to 20. Held from 27 C, the residual grows to 1.38 mV sigma at 125 C. That is inside the 2 mV of offset_sigma, but over the 1.0 mV that the offset budget of the architecture allows the residual, and twice that of a fresh search. The decision path's share of the offset does not scale with VT as the trim step does, as finding 18 of the design review works out, and d's front gain divides that share without removing it.
 
-The calibration rule of flash5 is therefore a foreground calibration at start-up, at the operating temperature, repeated whenever the die temperature has moved by more than 67 C since the last one. 67 C is the largest step measured here that keeps the residual under 1.0 mV, from 27 C down to -40 C, and no finer step was run.
+The calibration rule of flash5 is therefore a foreground calibration at start-up, at the operating temperature, repeated whenever the die temperature has moved by more than 50 C since the last one. Only two steps were measured, 67 C down and 98 C up. Taken sample by sample as the held residual less the residual at 27 C, the drift of a held code spreads by 0.41 mV over the first and 1.09 mV over the second. A straight line between the residual at 27 C, 0.49 mV, and the held one at 125 C, 1.38 mV, gives about 0.94 mV for a rise of 50 C. That step is an estimate and was not run, and the drift was measured at tt only (finding 6.7 of the design review). The drift follows the code, by about -0.25 mV for each code away from mid code at 125 C, so the trim step grows faster with temperature than the offset that it cancels.
 
 ### Latch input common mode
 
