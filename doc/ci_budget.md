@@ -27,8 +27,8 @@ The offset and slice_powerdown figures are the user CPU time of `ngspice -b run.
 
 The cmim_array figure comes from the extracted netlist instead, because the wiring that extraction adds is part of what that bench measures. It is the CPU time of `ngspice -b run.sp` in the tt folder that `signoff sim signoff/prims.toml cmim_array --corner tt` left at commit 89ad421, 0.15 to 0.22 s over three runs. At the same commit, DRC, LVS and extraction of cmimarray took 12 CPU seconds in `signoff run` on a configuration holding that cell alone, and tests/test_prim_cmim.py and tests/test_prim_cmim_array.py took 4.4 CPU seconds together.
 
-`.ci/run` prints the wall time of `make check` and of each configuration. A clean clone of commit c4fa372, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, took 1,589 s of wall time on 2 cores, with pytest at 359 s and `signoff run signoff/flash5.toml` at 873 s. It failed only because signoff/pending still held the schematic row of decision_time, which the run met, and the next commit dropped that row. A clean clone of commit bca1974, run as `taskset -c 0,1 bash .ci/run` with a new empty HOME, took 649 s of wall time on 2 cores. Of that, `signoff run signoff/prims.toml` took 19 s and `signoff run signoff/flash5.toml` 384 s, and pytest 228 s. A clean clone of commit 43c6cee, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, passed in 1,209 s of wall time on 2 cores, with pytest at 337 s, `signoff run signoff/prims.toml` at 23 s and `signoff run signoff/flash5.toml` at 826 s, so the slice redraw leaves CI within its hour with 40 minutes to spare. A configuration holding flash5_ladder alone, run with `--only drc,lvs,pex` at commit 8212492 on 8 cores, took 5 s of DRC and under a second each of LVS and extraction. The shields check takes under half a second on each ladder, and the shield_missing fault took 1 s in the flash5 run.
+`.ci/run` prints the wall time of `make check` and of each configuration. A clean clone of commit c4fa372, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, took 1,589 s of wall time on 2 cores, with pytest at 359 s and `signoff run signoff/flash5.toml` at 873 s. It failed only because signoff/pending still held the schematic row of decision_time, which the run met, and the next commit dropped that row. A clean clone of commit bca1974, run as `taskset -c 0,1 bash .ci/run` with a new empty HOME, took 649 s of wall time on 2 cores. Of that, `signoff run signoff/prims.toml` took 19 s and `signoff run signoff/flash5.toml` 384 s, and pytest 228 s. A clean clone of commit 43c6cee, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, passed in 1,209 s of wall time on 2 cores, with pytest at 337 s, `signoff run signoff/prims.toml` at 23 s and `signoff run signoff/flash5.toml` at 826 s, so the slice redraw leaves CI within its hour with 40 minutes to spare. A clean clone of commit 94221f5, with the decision bench searching by decisions and the slice of candidate d, run the same way, passed in 1,568 s of wall time on 2 cores, with pytest at 485 s, `signoff run signoff/prims.toml` at 20 s and `signoff run signoff/flash5.toml` at 1,043 s. A review deck ran on the machine's other cores during part of that run, so the figure may be a little high. A configuration holding flash5_ladder alone, run with `--only drc,lvs,pex` at commit 8212492 on 8 cores, took 5 s of DRC and under a second each of LVS and extraction. The shields check takes under half a second on each ladder, and the shield_missing fault took 1 s in the flash5 run.
 
-The decision bench searches its threshold by decisions in one transient of 22 cycles, 45 ns, and loads Q and QB with their lanes. Its figures above are the user CPU time of `ngspice -b run.sp` with the .spiceinit that signoff writes and one thread, once each, in the tt folders that `signoff sim signoff/flash5.toml decision --schematic --corner tt --at temp=-40,27,125` left on the sources of commit 5798ae3, the slice of candidate d. The nine points take about 1.2 CPU minutes, against the one minute of the plan. On the extracted netlist of the slice as laid out before the study, from a scratch configuration outside the repository that enables its layout, one run at ss, -40 C takes 121 CPU seconds, 94 of them in the sparse factorisation, so the nine points would take about 18 CPU minutes once the slice is extracted in `signoff run`. tests/test_decision.py runs the bench about 25 times, some runs short, and takes about 156 CPU seconds, and tests/test_code_drift.py under a second, since its runs are replaced by stand-ins or fail at once.
+The decision bench searches its threshold by decisions in one transient of 22 cycles, 45 ns, and loads Q and QB with their lanes. Its figures above are the user CPU time of `ngspice -b run.sp` with the .spiceinit that signoff writes and one thread, once each, in the tt folders that `signoff sim signoff/flash5.toml decision --schematic --corner tt --at temp=-40,27,125` left on the sources of commit 5798ae3, the slice of candidate d. The nine points take about 1.2 CPU minutes, against the one minute of the plan. On the extracted netlist of the slice as laid out before the study, from a scratch configuration outside the repository that enables its layout, one run at ss, -40 C takes 121 CPU seconds, 94 of them in the sparse factorisation, so the nine points would take about 18 CPU minutes once the slice is extracted in `signoff run`. tests/test_decision.py runs the bench about 29 times, some runs short, and takes about 190 CPU seconds, and tests/test_code_drift.py under a second, since its runs are replaced by stand-ins or fail at once.
 
 The decision-path study, `make study-path` and `make study-drift`, runs outside CI. The first takes about 40 runs of the bench for each of the five candidates, and the second 120.
