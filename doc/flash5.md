@@ -48,7 +48,7 @@ Each of the 31 slices takes the preamp core and adds what a decision at 500 MHz 
 | Stage | Devices | Notes |
 |---|---|---|
 | preamp | Q1 to Q4, R1, R2 | the core above, rppd loads of 4981 ohm to VDDA |
-| tails | M1, M2 with cascodes M3, M4 | copies of the 30 uA reference on VBN, cascode gate VBC |
+| tails | M1, M2 with cascodes M3, M4 | copies of the reference on VBN, cascode gate VBC |
 | trim | MU0 to MU5, MP0 to MP4, MN0 to MN5 | 32 units of l = 2 um on VBT, binary groups steered by sg13_hv_nmos switches into OUTP or OUTN |
 | emitter trickles | M12 to M15 | two diode-connected sg13_hv_nmos in series from each of EA and EB to VSS, which hold the emitters down in power-down |
 | followers | Q5, Q11, Q16 and Q6, Q12, Q17 with sinks M5, M6 and trickles M7 with M29, M8 with M30 | three npn13G2 a side, and each trickle two diode-connected sg13_hv_nmos in series that keep current flowing when VBN is off |
@@ -65,9 +65,21 @@ The trim unit mirrors its own bias line VBT rather than VBN. The unit devices ar
 | VTP, VTN | input | ladder taps k and 32 - k |
 | CLK | input | 500 MHz clock, decision on the rising edge |
 | T0 to T4, TB0 to TB4 | input | trim word and its complement, from flash5_trimreg |
-| VBN, VBC, VBT | input | tail mirror gate, tail cascode gate and trim unit gate, from the bias block |
+| VBN, VBC, VBT | input | tail mirror gate, tail cascode gate and trim unit gate, from the bias block as in Bias references below |
 | Q, QB | output | held decision, Q high above threshold |
 | VDDA, VDD, VSS | supply | |
+
+#### Bias references
+
+The offset and decision benches make each bias line from an ideal current, constant over temperature, into a diode-connected sg13_lv_nmos reference. The slice's decision-time, offset and trim figures in this datasheet hold for these references, and the bias block must reproduce them.
+
+| Line | Current | Reference device |
+|---|---|---|
+| VBN | 30 uA | w = 4 um, l = 0.5 um, ng = 2 |
+| VBC | 30 uA | w = 0.5 um, l = 0.5 um |
+| VBT | 3.2 uA | w = 2.8 um, l = 2 um, ng = 8, eight trim units |
+
+VBC sets the drain voltage of the tails M1 and M2, so a cascode bias made another way, such as a diode-connected copy of M3, would leave the tails less headroom than the benches give them. The trim step and range scale with the current into VBT.
 
 ### Input common mode
 
@@ -104,7 +116,7 @@ flash5_trimreg is a chain of five flash5_dff master-slave flip-flops on TCLK. Yo
 
 ### Trim word
 
-The trim word was chosen from the raw offset at 125 C. The figures come from `signoff run signoff/flash5.toml` at commit 51d72cd, 20 mismatch samples at each point.
+The trim word was chosen from the raw offset at 125 C. The step and range below are for 3.2 uA into VBT. The figures come from `signoff run signoff/flash5.toml` at commit 51d72cd, 20 mismatch samples at each point.
 
 | Quantity | -40 C | 27 C | 125 C |
 |---|---|---|---|
@@ -121,7 +133,7 @@ The bench reads the latch input, so the latch's own offset is not in these figur
 
 ### After the redraw
 
-The redraw shortened the trim units, moved the common mode and added the emitter trickles, so each slice row was run again on the schematic at the nine points. The figures below come from `signoff run signoff/flash5.toml` at commit 51d72cd, on the slice schematic, 20 mismatch samples at each point for the offset rows. The trim step is the median over the samples of trim_step_mv, the move of the threshold to the next code after the search.
+The redraw shortened the trim units, moved the common mode and added the emitter trickles, so each slice row was run again on the schematic at the nine points. The figures below come from `signoff run signoff/flash5.toml` at commit 51d72cd, on the slice schematic, 20 mismatch samples at each point for the offset rows. The trim step is the median over the samples of trim_step_mv, the move of the threshold to the next code after the search, for 3.2 uA into VBT.
 
 | Corner | Temperature | offset_sigma | offset_raw_sigma | trim step | decision_time | islice_ua | vbc_max_v |
 |---|---|---|---|---|---|---|---|
@@ -207,6 +219,8 @@ Each search trial starts 550 ps before its edge. A sample-and-hold reads Q again
 The bench uses the trim code that its own search finds. Without mismatch that is mid code 16 at all nine points on the schematic, since the nominal slice sits within one trim step of the ideal threshold. With trim_search = 0 the bench holds the code trim_hold instead, 16 unless you set it, which is how the study below measures untrimmed thresholds.
 
 The slice sees its real loads. An ideal 500 MHz clock drives the slice CLK pin through a clock leaf of two sg13_lv inverters, sized as in the latch bench, on a supply of its own. Q and QB each drive the longest output lane of the block plan, 480 um of Metal5, 0.2 um wide at a 1.25 um pitch, with half its length over Metal4. By the kit's nominal extraction values that is 77.6 fF and 211 ohm, which the bench splits into four sections and ends in three sg13_lv gate inputs of the encoder's least size (n 0.5 um, p 1.0 um).
+
+VINP and VINN come from ideal sources, so tdec_ps holds for an input that has settled at the slice pins before the edge. The driver of the block's input must therefore settle a step at the pins of all 31 slices within the 500 ps that the bench allows before the edge.
 
 | Figure | Meaning |
 |---|---|
